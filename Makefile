@@ -1,0 +1,27 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+BENCH ?= trim
+CORNER ?= tt
+RTL := rtl/trim_ctrl.sv rtl/trim_cosim.sv
+
+.PHONY: all cosim sim test unit clean
+
+all: cosim
+
+cosim: build/rtl/trim_cosim.vvp
+
+build/rtl/trim_cosim.vvp: $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s trim_cosim $(RTL)
+
+sim: all
+	signoff sim signoff/logread.toml $(BENCH) --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: all
+	PYTHON=$(PYTHON) sh scripts/test.sh $(CONFIGS)
+
+clean:
+	rm -rf build

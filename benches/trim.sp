@@ -1,0 +1,86 @@
+logread column production trim with trim_ctrl in d_cosim
+.include $ROOT/cells/azstage.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/logread_column.spice
+
+* supply and references
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 2
+cdecouple vdd 0 100p
+iiref vdd iref dc 1u
+vvref vref_source 0 0.75
+rvref vref_source vref 200
+cvref vref 0 20p
+vvrefcol vref_col_source 0 0.75
+rvrefcol vref_col_source vref_col 1k
+vvth vth_source 0 1.0
+rvth vth_source vth 500
+cvth vth 0 5p
+vvtl vtl_source 0 0.9
+rvtl vtl_source vtl 500
+cvtl vtl 0 5p
+
+* photodiode: 80 fF and a photocurrent of 1 nA, or 10 nA while light is high
+cpd pd 0 80f
+bphoto pd 0 i = 1n + 9n * v(light) / {vdd}
+
+* row select and mode
+vsel sel_source 0 {vdd}
+rsel sel_source sel 1k
+vabs absmode_source 0 0
+rabs absmode_source absmode 1k
+
+* clock, reset and start
+vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+vrst rst_n 0 pwl(0 0 1.2u 0 1.202u {vdd})
+vstart start 0 pwl(0 0 2.2u 0 2.202u {vdd} 3.2u {vdd} 3.202u 0)
+
+* trim controller, in Icarus
+ain [cmp_out start rst_n clk] [cmp_d start_d rst_d clk_d] bridge_in
+adut [cmp_d start_d rst_d clk_d]
++ [error_d done_d busy_d light_d cmp_clk_d azc_d az_d g4_d g3_d g2_d g1_d g0_d] controller
+aout [error_d done_d busy_d light_d cmp_clk_d azc_d az_d g4_d g3_d g2_d g1_d g0_d]
++ [range_error done busy light cmp_clk_ctl azc_ctl az_ctl g4_ctl g3_ctl g2_ctl g1_ctl g0_ctl] bridge_out
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_cosim.vvp"]
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n
+ccmp_in cmp_out 0 5f
+
+* controller drive into the macro, as a small standard cell
+raz az_ctl az 1k
+razc azc_ctl azc 1k
+rclk cmp_clk_ctl cmp_clk 1k
+rg0 g0_ctl g0 1k
+rg1 g1_ctl g1 1k
+rg2 g2_ctl g2 1k
+rg3 g3_ctl g3 1k
+rg4 g4_ctl g4 1k
+
+xdut pd sel col out vref vref_col vth vtl az azc absmode g0 g1 g2 g3 g4 cmp_clk cmp_out iref vdd 0
++ logread_column
+
+.control
+set num_threads=1
+save v(out) v(col) v(light) v(cmp_clk) v(done) v(range_error) v(g0) v(g1) v(g2) v(g3) v(g4) v(cmp_out) v(az) v(azc)
+tran 20n 220u
+
+* verification read: the sixth acquisition, at the final word
+meas tran out_dark find v(out) when v(light)=0.9 rise=6
+meas tran out_bright find v(out) when v(cmp_clk)=0.9 rise=6
+meas tran done_end find v(done) at=219u
+meas tran error_end find v(range_error) at=219u
+meas tran b0 find v(g0) at=219u
+meas tran b1 find v(g1) at=219u
+meas tran b2 find v(g2) at=219u
+meas tran b3 find v(g3) at=219u
+meas tran b4 find v(g4) at=219u
+if done_end < 0.9
+  echo "trim: done was not raised"
+  quit 1
+end
+let slope_mv_dec = (out_dark - out_bright) * 1000
+let code = (b0 > 0.9) + 2 * (b1 > 0.9) + 4 * (b2 > 0.9) + 8 * (b3 > 0.9) + 16 * (b4 > 0.9)
+let range_error = error_end > 0.9
+print slope_mv_dec code range_error
+.endc
+.end

@@ -1,0 +1,29 @@
+#!/bin/sh
+# unit tests of the measurement code, then signoff on every configuration
+passed=0
+failed=0
+
+if "${PYTHON:-python3}" -m pytest -q tests; then
+    passed=$((passed + 1))
+else
+    failed=$((failed + 1))
+fi
+
+for config in "$@"; do
+    echo "== signoff run $config"
+    if signoff run "$config"; then
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+    fi
+done
+
+echo "== signoff/pending"
+if [ -f signoff/pending ]; then
+    cat signoff/pending
+else
+    echo "(none)"
+fi
+
+echo "test: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
