@@ -3,30 +3,12 @@ logread column production trim with trim_ctrl in d_cosim
 .include $ROOT/cells/comparator.spice
 .include $ROOT/cells/logread_column.spice
 
-* supply and references
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 2
-cdecouple vdd 0 100p
-iiref vdd iref dc 1u
-vvref vref_source 0 0.75
-rvref vref_source vref 200
-cvref vref 0 20p
-vvrefcol vref_col_source 0 0.75
-rvrefcol vref_col_source vref_col 1k
-vvth vth_source 0 1.0
-rvth vth_source vth 500
-cvth vth 0 5p
-vvtl vtl_source 0 0.9
-rvtl vtl_source vtl 500
-cvtl vtl 0 5p
+.include $ROOT/benches/column_env.inc
 
-* photodiode: 80 fF and a photocurrent of 1 nA, or 10 nA while light is high
-cpd pd 0 80f
+* photocurrent of 1 nA, or 10 nA while light is high
 bphoto pd 0 i = 1n + 9n * v(light) / {vdd}
 
-* row select and mode
-vsel sel_source 0 {vdd}
-rsel sel_source sel 1k
+* normal mode
 vabs absmode_source 0 0
 rabs absmode_source absmode 1k
 
@@ -62,18 +44,18 @@ xdut pd sel col out vref vref_col vth vtl az azc absmode g0 g1 g2 g3 g4 cmp_clk 
 .control
 set num_threads=1
 save v(out) v(col) v(light) v(cmp_clk) v(done) v(range_error) v(g0) v(g1) v(g2) v(g3) v(g4) v(cmp_out) v(az) v(azc)
-tran 20n 220u
+tran 20n 212u
 
 * verification read: the sixth acquisition, at the final word
 meas tran out_dark find v(out) when v(light)=0.9 rise=6
 meas tran out_bright find v(out) when v(cmp_clk)=0.9 rise=6
-meas tran done_end find v(done) at=219u
-meas tran error_end find v(range_error) at=219u
-meas tran b0 find v(g0) at=219u
-meas tran b1 find v(g1) at=219u
-meas tran b2 find v(g2) at=219u
-meas tran b3 find v(g3) at=219u
-meas tran b4 find v(g4) at=219u
+meas tran done_end find v(done) at=211u
+meas tran error_end find v(range_error) at=211u
+meas tran b0 find v(g0) at=211u
+meas tran b1 find v(g1) at=211u
+meas tran b2 find v(g2) at=211u
+meas tran b3 find v(g3) at=211u
+meas tran b4 find v(g4) at=211u
 if done_end < 0.9
   echo "trim: done was not raised"
   quit 1

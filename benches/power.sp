@@ -1,0 +1,43 @@
+logread column supply power over one read cycle
+.include $ROOT/cells/azstage.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/logread_column.spice
+.include $ROOT/benches/column_env.inc
+
+* one acquisition of the trim: 1 nA, auto-zero, release, 10 nA, strobe
+vlight light 0 pwl(0 0 23u 0 23.001u {vdd})
+bphoto pd 0 i = 1n + 9n * v(light) / {vdd}
+vaz az_source 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
+raz az_source az 1k
+vazc azc_source 0 pwl(0 {vdd} 22u {vdd} 22.002u 0)
+razc azc_source azc 1k
+vclk clk_source 0 pwl(0 0 33u 0 33.002u {vdd} 34u {vdd} 34.002u 0)
+rclk clk_source cmp_clk 1k
+vabs absmode_source 0 0
+rabs absmode_source absmode 1k
+
+* mid word 10000
+vg0 g0_source 0 0
+vg1 g1_source 0 0
+vg2 g2_source 0 0
+vg3 g3_source 0 0
+vg4 g4_source 0 {vdd}
+rg0 g0_source g0 1k
+rg1 g1_source g1 1k
+rg2 g2_source g2 1k
+rg3 g3_source g3 1k
+rg4 g4_source g4 1k
+ccmp_in cmp_out 0 5f
+
+xdut pd sel col out vref vref_col vth vtl az azc absmode g0 g1 g2 g3 g4 cmp_clk cmp_out iref vdd 0
++ logread_column
+
+.control
+set num_threads=1
+save i(vsupply) v(out)
+tran 20n 35u
+meas tran supply_current avg i(vsupply) from=0 to=35u
+let supply_uw = -supply_current * {vdd} * 1e6
+print supply_uw
+.endc
+.end
