@@ -34,10 +34,13 @@ xdut pd sel col out vref vref_col vth vtl az azc absmode g0 g1 g2 g3 g4 cmp_clk 
 
 .control
 set num_threads=1
-save i(vsupply) v(out)
+option gmin=1e-15
+option method=gear
+save i(vsupply) v(vdd_source)
 tran 20n 35u
 meas tran supply_current avg i(vsupply) from=0 to=35u
-let supply_uw = -supply_current * {vdd} * 1e6
+meas tran supply_volts find v(vdd_source) at=1u
+let supply_uw = -supply_current * supply_volts * 1e6
 print supply_uw
 .endc
 .end

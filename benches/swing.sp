@@ -33,60 +33,64 @@ xdut pd sel col out vref vref_col vth vtl az azc absmode g0 g1 g2 g3 g4 cmp_clk 
 
 .control
 set num_threads=1
+option gmin=1e-15
+option method=gear
 
 * word of a 27 C trim, from the column slope at 1 nA and 10 nA
-let unit_c0 = 56
-let unit_cf = 47
 alter iphoto dc = 1n
 op
-let col_1n = v(col)
+let level = v(col)
+set col_1n = "$&level"
 alter iphoto dc = 10n
 op
-let col_10n = v(col)
-let gain_trim = 0.1 * (v(kelvin) / 300.15) / (col_10n - col_1n)
-let code = floor(gain_trim * unit_cf - unit_c0 + 0.5)
-if code < 0
+let gain_trim = 0.1 * (v(kelvin) / 300.15) / (v(col) - $col_1n)
+let code = floor(gain_trim * 47 - 56 + 0.5)
+if code lt 0
   let code = 0
 end
-if code > 31
+if code gt 31
   let code = 31
 end
+set code = "$&code"
 let rest = code
-if rest >= 16
+if rest ge 16
   alter vg4 dc = {vdd}
   let rest = rest - 16
 end
-if rest >= 8
+if rest ge 8
   alter vg3 dc = {vdd}
   let rest = rest - 8
 end
-if rest >= 4
+if rest ge 4
   alter vg2 dc = {vdd}
   let rest = rest - 4
 end
-if rest >= 2
+if rest ge 2
   alter vg1 dc = {vdd}
   let rest = rest - 2
 end
-if rest >= 1
+if rest ge 1
   alter vg0 dc = {vdd}
 end
 
 * vref_col at the column's own dark level
 alter iphoto dc = 10p
 op
-let col_dark = v(col)
-alter vvrefcol dc = col_dark
+let level = v(col)
+set col_dark = "$&level"
+alter vvrefcol dc = $col_dark
 
-save v(out) v(drv) v(vref) v(col)
+save v(out) v(xdut.drv) v(vref) v(col)
 tran 20n 45u
 meas tran out_az find v(out) at=19u
 meas tran vref_az find v(vref) at=19u
-meas tran drv_az find v(drv) at=19u
+meas tran drv_az find v(xdut.drv) at=19u
 meas tran out_dark_v find v(out) at=24u
 meas tran out_bright_v find v(out) at=44u
 let az_error_mv = abs(out_az - vref_az) * 1000
 let sink_margin_mv = (out_bright_v - 0.2) * 1000
-print code col_dark drv_az az_error_mv out_dark_v out_bright_v sink_margin_mv
+echo "code = $code"
+echo "col_dark_v = $col_dark"
+print drv_az az_error_mv out_dark_v out_bright_v sink_margin_mv
 .endc
 .end

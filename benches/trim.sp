@@ -43,6 +43,8 @@ xdut pd sel col out vref vref_col vth vtl az azc absmode g0 g1 g2 g3 g4 cmp_clk 
 
 .control
 set num_threads=1
+option gmin=1e-15
+option method=gear
 save v(out) v(col) v(light) v(cmp_clk) v(done) v(range_error) v(g0) v(g1) v(g2) v(g3) v(g4) v(cmp_out) v(az) v(azc)
 tran 20n 212u
 
@@ -56,13 +58,13 @@ meas tran b1 find v(g1) at=211u
 meas tran b2 find v(g2) at=211u
 meas tran b3 find v(g3) at=211u
 meas tran b4 find v(g4) at=211u
-if done_end < 0.9
+if done_end lt 0.9
   echo "trim: done was not raised"
   quit 1
 end
 let slope_mv_dec = (out_dark - out_bright) * 1000
-let code = (b0 > 0.9) + 2 * (b1 > 0.9) + 4 * (b2 > 0.9) + 8 * (b3 > 0.9) + 16 * (b4 > 0.9)
-let range_error = error_end > 0.9
+let code = (b0 gt 0.9) + 2 * (b1 gt 0.9) + 4 * (b2 gt 0.9) + 8 * (b3 gt 0.9) + 16 * (b4 gt 0.9)
+let range_error = error_end gt 0.9
 print slope_mv_dec code range_error
 .endc
 .end
