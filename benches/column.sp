@@ -1,11 +1,10 @@
 column settling after row select
+.include $ROOT/cells/azstage.spice
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 
 iiref vdd iref dc 1u
 xbias iref vbp vbn vcn ib_ota ib_buf ib_cmp vdd 0 bias
-xota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pixel a, bright, at the far end
@@ -20,8 +19,16 @@ xpixelb pdb selb near vbp vdd 0 pixel
 
 xload far near 0 column_load
 xsink near vbn vcn 0 column_sink
-* stand-in for the gain stage input, replaced at integration
-cstage near 0 0.85p
+* gain stage at word 31, the full input capacitance, in auto-zero
+vvref vref_source 0 0.75
+rvref vref_source vref 200
+cvref vref 0 20p
+vhigh high 0 {vdd}
+vlow low 0 0
+xstage near near vref drv out high high high high high high low high low low high high low low high
++ ib_ota vdd 0 azstage
+xbuffer drv out ib_buf vdd 0 buffer
+cout out 0 2p
 
 * row decoder: a until 20 us, b until 60 us, then a again, 20 ns gaps
 .param first = 1
