@@ -4,14 +4,15 @@ logread column supply power over one read cycle
 .include $ROOT/cells/logread_column.spice
 .include $ROOT/benches/column_env.inc
 
-* one acquisition of the trim: 1 nA, auto-zero, release, 10 nA, strobe
-vlight light 0 pwl(0 0 23u 0 23.001u {vdd})
+* one acquisition of the trim after a first strobe, which settles the latch
+* that the operating point leaves balanced: 1 nA, auto-zero, release, 10 nA, strobe
+vlight light 0 pwl(0 0 25u 0 25.001u {vdd})
 bphoto pd 0 i = 1n + 9n * v(light) / {vdd}
-vaz az_source 0 pwl(0 {vdd} 20u {vdd} 20.002u 0)
+vaz az_source 0 pwl(0 {vdd} 22u {vdd} 22.002u 0)
 raz az_source az 1k
-vazc azc_source 0 pwl(0 {vdd} 22u {vdd} 22.002u 0)
+vazc azc_source 0 pwl(0 {vdd} 24u {vdd} 24.002u 0)
 razc azc_source azc 1k
-vclk clk_source 0 pwl(0 0 33u 0 33.002u {vdd} 34u {vdd} 34.002u 0)
+vclk clk_source 0 pwl(0 0 0.5u 0 0.502u {vdd} 1.5u {vdd} 1.502u 0 35u 0 35.002u {vdd} 36u {vdd} 36.002u 0)
 rclk clk_source cmp_clk 1k
 vabs absmode_source 0 0
 rabs absmode_source absmode 1k
@@ -37,8 +38,8 @@ set num_threads=1
 option gmin=1e-15
 option method=gear
 save i(vsupply) v(vdd_source)
-tran 20n 35u
-meas tran supply_current avg i(vsupply) from=0 to=35u
+tran 20n 36.5u
+meas tran supply_current avg i(vsupply) from=2u to=36u
 meas tran supply_volts find v(vdd_source) at=1u
 let supply_uw = -supply_current * supply_volts * 1e6
 print supply_uw

@@ -1,0 +1,103 @@
+Design notes
+============
+
+Each failure met while the first cut was built is kept here with its cause
+and its fix. Figures are from the schematic, in runs of ``signoff sim`` at
+the corner named.
+
+Simulation time
+---------------
+
+The first whole-column trim run (``signoff sim signoff/logread.toml trim
+--corner tt``, trim_ctrl in d_cosim, six acquisitions over 212 us of
+transient) took about 53 s of CPU on one thread, against the 3 minutes that
+the plan allowed. It trimmed to word 12 and read 99.1 mV/decade.
+
+Pixel and column
+----------------
+
+Pixel load current
+  A guessed gate voltage for the pixel's pfet load gave 0.57 nA, because the
+  pfet threshold is near 1.03 V in weak inversion. vbp_pix now comes from a
+  pfet diode in the bias block that is identical to the load device.
+
+Mirror ratios in the bias block
+  Mixing nfet widths of 1 um and 2 um gave 0.81 uA to 0.95 uA on the ib
+  outputs, from the narrow-width effect. Every mirror is now built from one
+  repeated unit device.
+
+Column sink in triode
+  The cascode gate sat only 50 mV above the sink gate, so the sink's drain
+  node was at 0.05 V. A weak, long diode for vcn_col now holds that node near
+  0.11 V.
+
+Top decade off the log line
+  A feedback device with a W/L of 4 gave a deviation of 0.064 decade. A W/L
+  of 16 keeps it in weak inversion at 100 nA and brings the deviation to 0.03.
+
+Leakage at the dark end
+  ngspice's default gmin of 1 pS across the photodiode node added 0.6 pA to
+  the 10 pA point. Every deck that holds a pixel sets ``option gmin=1e-15``.
+  A feedback device of 16/1 also leaked 1.7 pA at ff_hot, so it was made
+  8/0.5, which halves its source junction.
+
+Column headroom at ff_hot
+  The column's dark level was 0.248 V at ff_hot, too close to the sink's
+  0.2 V. A narrower amplifier input device raised Vpd to 0.68 V, and Vo at
+  10 pA to 0.95 V at tt (the plan placed it near 0.85 V). The dark column is
+  now 0.295 V at ff_hot. The cost is a deviation at ss_cold of 0.020 decade.
+
+Idle select devices
+  A 4 um select switch put 4.3 fF per idle pixel on the column, 1.1 pF in
+  all. A 1 um switch puts 1.07 fF each on it.
+
+Ringing in transient
+  Trapezoidal integration rang from point to point at the dark pixel. The
+  transient decks use ``method=gear``.
+
+Control-language comparisons
+  In ngspice's control language, ``<`` and ``>`` are file redirection. The
+  decks compare with ``lt``, ``gt`` and ``ge``. Values made with ``let`` are
+  lost when a new analysis makes a new plot, so they are kept in ``set``
+  variables.
+
+Gain stage and buffer
+---------------------
+
+Switches near 0.75 V
+  A 1 um pfet half measured 0.6 MOhm to 3.8 MOhm at 0.75 V, and a standard
+  nfet 38 kOhm at ss_cold. The switches use lvt nfets, and the summing-node
+  switch is one lvt nfet with a half-size dummy in place of a transmission
+  gate.
+
+Phase margin in auto-zero
+  With 1.5 pF of compensation at the OTA output, the margin was 47.5 degrees
+  in auto-zero. It is 70 degrees or more with 3 pF and lighter cascode and
+  mirror devices.
+
+Mirror ratios in the OTA
+  A pfet of W=24 mirrored from a diode of W=4 carried 4.1 uA in place of
+  6 uA, so the cascode branch carried 0.68 uA and the buffer sink 12.3 uA.
+  Unit devices are repeated now, and the two bias diodes were resized so that
+  the current sources keep 0.145 V to 0.17 V.
+
+Gain read too early
+  The amplify loop crosses near 1 MHz, so the stage settles with a time
+  constant of about 170 ns. A gain read 0.9 us after the column step was
+  0.5 % low, so the gain bench reads 2 us after it.
+
+Open summing node in the loop bench
+  In amplify the summing node has no DC path, so the OTA output went to the
+  rail in the ota_loop bench. A 1 GOhm resistor from sn to out, in the bench
+  only, holds the auto-zero level, and its pole near 100 Hz lies far below
+  the crossing.
+
+Whole column
+------------
+
+Balanced latch after the operating point
+  The first power run read 129.5 uW at tt, with 62 uA in the comparator. The
+  operating point leaves the comparator's set-reset latch balanced at
+  mid-rail, where it draws crowbar current, and a transient without noise
+  never leaves that point until the first strobe. The power bench strobes
+  once before the acquisition that it averages, and now reads 70.8 uW.
