@@ -15,7 +15,7 @@ rsel vdd sel 10k
 xpixel pd sel far vbp vdd 0 pixel
 xload far near 0 column_load
 xsink near vbn vcn 0 column_sink
-* stand-in for the gain stage input, replaced at integration
+* gain stage input, estimated with its bottom-plate parasitics
 cstage near 0 0.85p
 
 .control
