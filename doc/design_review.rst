@@ -78,3 +78,18 @@ where margin is lost, and low where only a figure would be reported wrong.
        finds it above.
      - trim bench (range_error); the logic bench case is not built yet and
        is listed in signoff/pending
+   * - N1
+     - Pixel noise was missing from the trim budget, and each bit rested on
+       one decision that compares two independent noisy samples. The
+       estimate of kT/(kappa Cm) gave 0.64 % of the step for each decision,
+       so 3.8 % at three sigma against 3 %.
+     - high
+     - trim_ctrl decides each bit by the majority of VOTES full acquisitions,
+       9 in the product and 1 in transistor runs, which steepens the decision
+       by a factor of 2.46. The noise is now estimated from .noise on the
+       pixel and column. That estimate gives 1.44 % a decision at tt, so
+       1.75 % at three sigma after nine votes, against the budget's 1.1 %
+       margin. It leaves out the stage's closed-loop bandwidth, so it is an
+       upper estimate, and the case stays open.
+     - trim_noise bench (vote9_3sigma_pct, a row of the project's own);
+       trim_ctrl's Icarus bench (majority with 4 and 5 of 9 votes wrong)
