@@ -36,7 +36,10 @@ where margin is lost, and low where only a figure would be reported wrong.
      - high
      - The comparator's reference capacitor is 0.8 % larger than its signal
        capacitor, which centres the search to plus or minus half a step.
-     - trim bench (code and slope_mv_dec of the verification read)
+     - trim bench (code and slope_mv_dec of the verification read at every
+       trim condition); cmp_decide bench (cmp_flip_pct, a row of the
+       project's own, which the first cut misses: the comparator flips near
+       0 % in place of +0.8 %, listed in signoff/pending)
    * - R3
      - A loop gain A times kappa of 3.4 or less leaves Vpd moving with the
        light and cuts the column slope below the gain range.
