@@ -21,7 +21,9 @@ rtl tl_src vtl 1k
 
 * comparator front end with its own sizes
 xcs sig_in sig sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcr ref_in ref_plate sky130_fd_pr__cap_mim_m3_1 w=10 l=10.08
+xcr ref_in ref_plate sky130_fd_pr__cap_mim_m3_1 w=10 l=10.16
+xcps sig_in 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcpr ref_in 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 csig_in sig_in 0 2f
 cref_in ref_in 0 2f
 xcrp ref_plate 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -29,9 +31,9 @@ xthn ref_plate high vth 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xthp ref_plate low vth vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtln ref_plate low vtl 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtlp ref_plate high vtl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xazsn sig_in high sig_loop 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xazsn sig_in high sig_loop 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xazsp sig_in low sig_loop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xazrn ref_in high ref_loop 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xazrn ref_in high ref_loop 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xazrp ref_in low ref_loop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpre sig_in ref_in pre_p pre_m ib vdd 0 preamp
 cpre_p pre_p 0 2f

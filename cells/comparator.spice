@@ -1,10 +1,15 @@
 .subckt comparator sig vth vtl azc_e azc_eb azc_d azc_db cmp cmpb clk q ib vdd vss
 
 * input capacitors
-* Cr is 0.8 % larger than Cs by its length alone, 10.08 um against 10 um with the
-* kit's 0.15 um edge allowance. The top plates face the preamplifier.
+* A step on either plate reaches the preamplifier input in the ratio C/(C + Cp),
+* where Cp is the capacitance of that input to fixed nodes. Each input therefore
+* carries its own Cp equal to Cs, and Cr is 1.6 % larger than Cs, so the reference
+* step arrives 0.8 % larger and centres the search. Without Cp the ratio of Cr to
+* Cs had no effect. Lengths count with the kit's 0.15 um edge allowance.
 xcs sig_in sig sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ smallest plate allowed, for the ratio match
-xcr ref_in ref_plate sky130_fd_pr__cap_mim_m3_1 w=10 l=10.08 $ cs plus half the mid-range gain step
+xcr ref_in ref_plate sky130_fd_pr__cap_mim_m3_1 w=10 l=10.16 $ cs plus twice half the mid-range gain step, halved by cp
+xcps sig_in vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ cp of the signal input, equal to cs
+xcpr ref_in vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ cp of the reference input, matched to the signal side
 csig_in sig_in vss 2f $ wire estimate
 cref_in ref_in vss 2f $ wire estimate
 
@@ -12,7 +17,7 @@ cref_in ref_in vss 2f $ wire estimate
 * The reference plate carries its own 0.5 pF, so that it is as stiff as the signal
 * plate when the auto-zero shorts open. Held only through its switch, it let Cr take a
 * smaller share of their charge and left a 0.4 mV offset.
-xcrp ref_plate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF leaves about 25 uV of residual offset at tt
+xcrp ref_plate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF keeps the auto-zero residual under 50 uV
 xthn ref_plate azc_d vth vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos carries most of a 0.75 V level
 xthp ref_plate azc_db vth vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balances the nmos injection
 xtln ref_plate cmp vtl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the vth switch
@@ -22,9 +27,9 @@ xtlp ref_plate cmpb vtl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * The pmos halves are 0.5 um long. While the reference step drives the preamplifier
 * output near vdd, a minimum-length pmos leaks about 1 nA at ff_hot into the floating
 * input, which moved the decision by 0.8 %.
-xazsn sig_in azc_e pre_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low resistance keeps the loop pole well above crossover
+xazsn sig_in azc_e pre_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, still conducts at 0.9 V on 1.62 V, keeps the loop fast at ss_cold
 xazsp sig_in azc_eb pre_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the high output level at ff_hot, long for low leakage
-xazrn ref_in azc_e pre_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the signal side
+xazrn ref_in azc_e pre_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the signal side
 xazrp ref_in azc_eb pre_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the signal side
 
 * preamplifier and latch

@@ -92,6 +92,52 @@ Open summing node in the loop bench
   only, holds the auto-zero level, and its pole near 100 Hz lies far below
   the crossing.
 
+Comparator and phases
+---------------------
+
+Mirror ratios in the preamplifier
+  The tail carried 4.65 uA and the load diode 1.47 uA, from the width
+  dependence of the devices. Every mirror is built from repeated units.
+
+Preamplifier tail at ss_cold
+  The tail kept only 0.13 V at ss_cold. The lvt input pair is wider and sits
+  in its own p-well over a deep n-well with its body on the tail, and the pfet
+  diode loads are short and wide, so the tail keeps 0.41 V.
+
+Decision that followed the time step
+  The StrongARM decision reversed at plus or minus 20 mV with the time step.
+  Breakpoints force 10 ps steps at the strobe, with a 0.2 ns maximum step and
+  reltol of 1e-4, checked against 1e-5.
+
+Latch that repeated its last decision
+  The set-reset latch loads the StrongARM outputs by an amount that depends on
+  its state, so the StrongARM repeated its last decision whatever its input.
+  Each StrongARM output now drives a pair of matched inverters first.
+
+Soft reference plate
+  Charge injection left 0.38 mV of offset, because the reference plate was
+  held only through its switch while the signal plate is held by the buffer.
+  The reference plate carries its own 0.5 pF.
+
+Leakage of the auto-zero shorts
+  Minimum-length pfets in the auto-zero shorts leaked 1.1 nA at ff_hot into
+  the floating inputs and moved the flip point by 0.82 %. They are 0.5 um long.
+  That slowed the auto-zero loop at ss_cold to 3 MHz and left 0.27 mV
+  unsettled, so the nfet halves are lvt devices (16 MHz).
+
+Search not centred
+  The reference capacitor was 0.8 % larger than the signal capacitor, as the
+  plan asked, and the comparator still flipped within 0.03 % of zero. A step
+  on a plate reaches its preamplifier input in the ratio C/(C + Cp), where Cp
+  is the input's capacitance to fixed nodes, and Cp was only a few fF, so the
+  ratio of Cr to Cs had almost no effect. Each input now carries a matched
+  Cp equal to Cs, and Cr is 1.6 % larger than Cs.
+
+d_cosim port order
+  With the node lists of d_cosim written LSB first, trim_ctrl took its clock
+  from cmp_out and never started. d_cosim maps a node list to a vector MSB
+  first, for inputs and outputs alike.
+
 Whole column
 ------------
 

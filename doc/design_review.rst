@@ -34,12 +34,14 @@ where margin is lost, and low where only a figure would be reported wrong.
        below the reference, so the error is one-sided and reaches one whole
        step (1.79 %).
      - high
-     - The comparator's reference capacitor is 0.8 % larger than its signal
-       capacitor, which centres the search to plus or minus half a step.
+     - The reference step reaches the preamplifier 0.8 % larger than the
+       signal step, which centres the search to plus or minus half a step.
+       A larger reference capacitor alone does nothing, because the step on
+       each input follows C/(C + Cp) and Cp was a few fF. Each input carries
+       a matched Cp equal to Cs, and Cr is 1.6 % larger than Cs.
      - trim bench (code and slope_mv_dec of the verification read at every
        trim condition); cmp_decide bench (cmp_flip_pct, a row of the
-       project's own, which the first cut misses: the comparator flips near
-       0 % in place of +0.8 %, listed in signoff/pending)
+       project's own)
    * - R3
      - A loop gain A times kappa of 3.4 or less leaves Vpd moving with the
        light and cuts the column slope below the gain range.
