@@ -14,9 +14,9 @@ csig_in sig_in vss 2f $ wire estimate
 cref_in ref_in vss 2f $ wire estimate
 
 * reference plate switches
-* The reference plate carries its own 0.5 pF, so that it is as stiff as the signal
-* plate when the auto-zero shorts open. Held only through its switch, it let Cr take a
-* smaller share of their charge and left a 0.4 mV offset.
+* The reference plate carries its own 0.5 pF, so that the injection of its switch
+* and the auto-zero shorts moves it little. Held only through its switch, it let
+* Cr take a smaller share of that charge and left a 0.4 mV offset.
 xcrp ref_plate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF keeps the auto-zero residual under 50 uV
 xthn ref_plate azc_d vth vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nmos carries most of a 0.75 V level
 xthp ref_plate azc_db vth vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balances the nmos injection

@@ -98,3 +98,84 @@ where margin is lost, and low where only a figure would be reported wrong.
        upper estimate, and the case stays open.
      - trim_noise bench (vote9_3sigma_pct, a row of the project's own);
        trim_ctrl's Icarus bench (majority with 4 and 5 of 9 votes wrong)
+
+Review of the changed plan
+--------------------------
+
+The first cut changed the plan in four places: a majority vote of VOTES
+acquisitions for each bit of the trim, the pixel's operating point (Vo near
+0.95 V at 10 pA and a feedback device of W/L 16), the stage's switches and
+OTA, and the comparator's reference plate and preamplifier. A reviewer who
+saw only the specification and the changed plan worked cases through these
+changes by hand, without simulation. Its findings follow, with what the
+simulations of this commit show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - Pixel loop at 100 nA: an input device estimated in moderate inversion
+       gives a split pole of 8 to 9.5 MHz against a loop crossing of 9 to
+       11.5 MHz, so 36 to 44 degrees of margin.
+     - high
+     - None. The simulation does not show the case: the closed-loop peaking
+       at 100 nA is at most 0.22 dB (ff_hot), so the hand estimate of the
+       input device's gm was low.
+     - pixel_ac bench (peak_db at each decade, every corner)
+   * - C2
+     - Bright end at ss_cold: with Vo(10 pA) raised to 0.95 V, Vo(100 nA)
+       was estimated at 1.46 V against a 1.50 V ceiling.
+     - medium
+     - None. The lin bench reads Vo(100 nA) of 1.358 V at ss_cold, 142 mV
+       under the ceiling, and a deviation of 0.020 decade.
+     - lin bench (vo_bright_v, col_high_v, dev_dec)
+   * - C3
+     - The 0.8 % larger reference capacitor is diluted by the few fF of the
+       preamplifier inputs, so the search is not centred and quantisation
+       reaches one whole step.
+     - medium
+     - Fixed. Each preamplifier input carries a matched Cp equal to Cs and
+       Cr is 1.6 % larger than Cs. The flip point is +0.79 % at tt and
+       +0.75 % at ss_cold, and the trim at tt now ends at word 13
+       (100.6 mV/decade) in place of word 12 (99.1). The ratio mismatch of
+       the four plates under mismatch is not yet simulated.
+     - cmp_decide bench (cmp_flip_pct); trim bench (code)
+   * - C4
+     - Noise: one decision carries at least 0.6 mV, so nine votes still give
+       1.5 % to 2 % at three sigma against a budget that assumed 0.9 %, and
+       the verification read is one noisy acquisition.
+     - medium
+     - Open, as N1. The verification read and the range flags stay single
+       acquisitions in this cut.
+     - trim_noise bench, listed in signoff/pending
+   * - C5
+     - range_error at the ends of the word: the verification read at word 31
+       repeats the test that brought the search there, so it is always
+       raised, and at word 0 the test is against the reference, not against
+       the 3 % limit.
+     - low
+     - None in this cut. The flag is conservative: it never reports a part
+       outside the range as trimmed, which is its purpose, and no corner of
+       the trim reaches either end (words 4 to 23). Bench levels at 97 mV and
+       103 mV would make it exact.
+     - trim bench (range_error); logic bench, not built yet
+   * - C6
+     - Preamplifier tail headroom at ss_cold and 1.62 V with diode loads and
+       a gain of 8, unproven without a threshold from the models.
+     - medium
+     - None. The tail keeps 0.41 V at ss_cold, and the comparator decides
+       correctly there.
+     - cmp_decide bench at ss_cold (decisions and cmp_flip_pct)
+   * - C7
+     - The 0.5 pF on the reference plate does not make it as stiff as the
+       signal plate, which the buffer holds through 2 pF.
+     - low
+     - The comment in the comparator netlist is corrected. Both switches are
+       closed at the strobe, so the figure is not affected.
+     - cmp_decide bench
