@@ -147,3 +147,43 @@ Balanced latch after the operating point
   mid-rail, where it draws crowbar current, and a transient without noise
   never leaves that point until the first strobe. The power bench strobes
   once before the acquisition that it averages, and now reads 70.8 uW.
+
+Crossings outside CI
+--------------------
+
+Each of these was run once with ``signoff sim`` on the schematic, at the
+crossings that the ranges allow beyond the three CI corners. Every bench that
+ran held its rows there. The supply and temperature crossings use
+``--at`` on a CI corner. The passives crossings use two corners of a
+configuration that was not committed: ss at 1.62 V and 0 C with low R and C,
+and ff at 1.98 V and 70 C with high R and C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trim (slope at 27 C, word; slope at the crossing, word)
+     - Other benches run
+   * - ff, 1.62 V, 70 C
+     - 100.52 mV/dec, 13; 99.62 mV/dec, 4
+     - lin, pixel_ac, startup, column, bias, ota_loop, stage_swing, cmp_decide
+       (flip at +0.80 %)
+   * - ss, 1.62 V, 70 C
+     - 100.20 mV/dec, 6
+     - lin, pixel_ac, startup, column, bias, ota_loop, stage_swing, cmp_decide
+       (flip at +0.78 %)
+   * - ff, 1.98 V, 0 C
+     - 100.86 mV/dec, 19
+     - lin, pixel_ac, startup, column, bias, ota_loop, stage_swing, cmp_decide
+       (flip at +0.79 %)
+   * - ss, 1.62 V, 0 C, low R and C
+     - 99.60 mV/dec, 15; 99.67 mV/dec
+     - lin (0.020 decade), gain (largest step 1.786 %)
+   * - ff, 1.98 V, 70 C, high R and C
+     - 100.14 mV/dec, 12; 100.49 mV/dec
+     - lin (0.039 decade), gain (largest step 1.787 %)
+
+Not run at the crossings: offset, cmp_loop, phases, swing and power, and
+every bench other than trim, lin and gain at the passives crossings. Note that
+the wire capacitors of the schematics are plain capacitors, which do not move
+with the cap corner.

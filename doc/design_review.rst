@@ -125,8 +125,8 @@ simulations of this commit show.
        11.5 MHz, so 36 to 44 degrees of margin.
      - high
      - None. The simulation does not show the case: the closed-loop peaking
-       at 100 nA is at most 0.22 dB (ff_hot), so the hand estimate of the
-       input device's gm was low.
+       at 100 nA is at most 0.22 dB (ff_hot). The gm of the hand estimate was
+       not compared with the device models.
      - pixel_ac bench (peak_db at each decade, every corner)
    * - C2
      - Bright end at ss_cold: with Vo(10 pA) raised to 0.95 V, Vo(100 nA)
