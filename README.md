@@ -91,4 +91,4 @@ The flow also needs ngspice 45 with its d_cosim code model for Icarus (ivlng), I
 
 ## Documents
 
-doc/design_review.rst holds the findings of the design reviews and the runs that cover them. doc/design_notes.rst holds each design failure met on the way, with its cause and its fix.
+The Design review in doc/ holds the findings of both reviews of the plan and the runs that cover them. The Design notes in doc/ hold each design failure met on the way, with its cause and its fix, the CPU time of the trim run and the crossings run outside CI.
