@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Best-fit log line of the column voltage against photocurrent.
-
-Reads the two columns written by the lin deck (photocurrent in A, column
-voltage in V) and prints the deviation from the least-squares line in
-decades, the column slope and the column's lowest and highest levels.
-"""
+"""Best-fit log line of the column voltage against photocurrent."""
 import math
 import os
 import sys

@@ -1,5 +1,4 @@
 #!/bin/sh
-# unit tests of the measurement code, then signoff on every configuration
 passed=0
 failed=0
 
