@@ -11,7 +11,7 @@ Simulation time
 The first whole-column trim run (``signoff sim signoff/logread.toml trim
 --corner tt``, trim_ctrl in d_cosim, six acquisitions over 212 us of
 transient) took about 53 s of CPU on one thread, against the 3 minutes that
-the plan allowed. It trimmed to word 12 and read 99.1 mV/decade.
+the plan allowed. It trimmed to word 12 and read 99.1 mV/decade. With the comparator centred (Search not centred, below), the same run ends at word 13 and reads 100.6 mV/decade.
 
 Pixel and column
 ----------------

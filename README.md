@@ -34,14 +34,14 @@ Every block is a hand-written transistor-level SPICE subcircuit on the SKY130 de
 
 ## Results
 
-Every figure is from the schematic, in the run `signoff run signoff/logread.toml` of this commit at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The worst value over the three corners is given, unless a corner is named.
+Every figure is from the schematic, in the run `signoff run signoff/logread.toml` that `.ci/run` made on a clean clone of this commit (4.4 minutes on 8 cores) at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The worst value over the three corners is given, unless a corner is named.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Slope after trim, at 27 C at each process | 97 to 103 mV/dec | 99.15 (tt), 99.61 (ss), 100.13 (ff) | met on the schematic; extraction not built |
-| Trimmed word, at 27 C | 1 to 30 | 12 (tt), 15 (ss), 12 (ff) | met |
-| Whole column trims itself at tt | 97 to 103 mV/dec | 99.15, word 12 | met |
-| Whole column trims at every corner | 97 to 103 mV/dec | 99.15 (tt), 99.67 (ss_cold, word 23), 100.48 (ff_hot, word 4) | met |
+| Slope after trim, at 27 C at each process | 97 to 103 mV/dec | 100.60 (tt), 99.60 (ss), 100.13 (ff) | met on the schematic; extraction not built |
+| Trimmed word, at 27 C | 1 to 30 | 13 (tt), 15 (ss), 12 (ff) | met |
+| Whole column trims itself at tt | 97 to 103 mV/dec | 100.60, word 13 | met |
+| Whole column trims at every corner | 97 to 103 mV/dec | 100.60 (tt), 99.67 (ss_cold, word 23), 100.48 (ff_hot, word 4) | met |
 | Deviation from the log line, 10 pA to 100 nA | at most 0.1 decade | 0.039 (ff_hot) | met |
 | Pixel bandwidth at 1 nA | at least 20 kHz | 100.6 (ss_cold) | met |
 | Pixel peaking, each decade | at most 1.5 dB | 0.22 (ff_hot, 100 nA) | met |
@@ -51,7 +51,7 @@ Every figure is from the schematic, in the run `signoff run signoff/logread.toml
 | Offset after auto-zero, sigma of 30 samples | at most 1.5 mV (stretch 0.5 mV) | 0.027 | met |
 | Offset without auto-zero, sigma of 30 samples | reported | 8.1 mV | reported |
 | OTA phase margin, auto-zero and both ends of the word | at least 60 deg | 70.2 (ff_hot, auto-zero) | met |
-| Preamplifier phase margin in auto-zero | at least 60 deg | 88.3 (tt) | met |
+| Preamplifier phase margin in auto-zero | at least 60 deg | 86.9 (ss_cold) | met |
 | Supply power at tt | at most 110 uW | 70.8 | met |
 | Model against transistors | at most 2 % | none | the model is not built yet |
 | Logic bench, reset test, slack, routing | | none | not built yet |
@@ -66,8 +66,8 @@ Rows of the project's own:
 | Sink current from 0.4 V down to 0.2 V | at most 1 % drop | 0.42 (ff_hot) | met |
 | Stage linearity down to 0.29 V | at most 2 mV | 0.58 (ss_cold) | met |
 | Smallest phase gap | at least 1 ns | 2.26 (ff_hot) | met |
-| Comparator flip point, centring the search | 0.5 % to 1.1 % | -0.38 (ss_cold), -0.01 (tt) | missed, listed in signoff/pending |
-| Noise of a nine-vote trim decision, three sigma | at most 1.1 % | 1.75 (tt), an estimate from .noise | missed, listed in signoff/pending |
+| Comparator flip point, centring the search | 0.5 % to 1.1 % | 0.75 (ss_cold), 0.79 (tt), 0.83 (ff_hot) | met |
+| Noise of a nine-vote trim decision, three sigma | at most 1.1 % | 1.77 (ff_hot), 1.75 (tt), an estimate from .noise | missed, listed in signoff/pending |
 
 signoff/pending lists every row that is not met and every part not built yet: the drawn auto-zero stage, the real-number model, the logic bench and flow, the planted faults and the crossings outside CI.
 
