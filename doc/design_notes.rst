@@ -148,6 +148,13 @@ Balanced latch after the operating point
   never leaves that point until the first strobe. The power bench strobes
   once before the acquisition that it averages, and now reads 70.8 uW.
 
+Loop benches out of step with their cells
+  The ota_loop and cmp_loop benches rebuild the front end of azstage and of
+  the comparator device by device, so that a loop can be opened inside the
+  cell. When the comparator gained its input capacitors and lvt shorts,
+  cmp_loop still held the old devices and reported the old margin. It was
+  brought in step, and both benches must change with their cells.
+
 Crossings outside CI
 --------------------
 
