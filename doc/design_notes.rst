@@ -57,7 +57,9 @@ Ringing in transient
 
 Control-language comparisons
   In ngspice's control language, ``<`` and ``>`` are file redirection. The
-  decks compare with ``lt``, ``gt`` and ``ge``. Values made with ``let`` are
+  decks compare with ``lt``, ``gt`` and ``ge``. A parameter in braces such as
+  ``{vdd}`` is not substituted in an expression of the control block, so the
+  power bench measures the supply voltage it multiplies by. Values made with ``let`` are
   lost when a new analysis makes a new plot, so they are kept in ``set``
   variables.
 
