@@ -1,6 +1,6 @@
-offset: stage offset before and after auto-zero at word 16
+offset: stage offset before and after auto-zero at words 0, 16 and 31
 .include $ROOT/cells/azstage.spice
-.param b0=0 b1=0 b2=0 b3=0 b4=1
+.param b0=0 b1=0 b2=0 b3=0 b4=0
 * the offset left after auto-zero is tens of microvolts, which needs a tighter tolerance than the default
 .options reltol=1e-4
 
@@ -16,8 +16,8 @@ cvref vref 0 10p
 vvrefcol vref_col_s 0 dc 0.6
 rvrefcol vref_col_s vref_col 1k
 
-* column held
-vcol col_s 0 dc 0.6
+* column held, then stepped up by 50 mV for the gain
+vcol col_s 0 pwl(0 0.6 4u 0.6 4.02u 0.65)
 rcol col_s col 10k
 * wire and idle pixels only, since the stage brings its own 0.85 pF of the 1.65 pF column
 ccol col 0 0.8p
@@ -62,16 +62,66 @@ cload out 0 2p
 
 .control
 set num_threads=1
-save v(out) v(vref)
-tran 2n 4u
-meas tran out_az find v(out) at=1.9u
-meas tran vref_az find v(vref) at=1.9u
-meas tran out_read find v(out) at=4u
-meas tran vref_read find v(vref) at=4u
-let gain = 72/47
-let vos_before_mv = 1000*(out_az - vref_az)*(1 + gain)/gain
-let vos_after_mv = 1000*(out_read - vref_read)/gain
-echo "vos_before_mv = $&vos_before_mv"
-echo "vos_after_mv = $&vos_after_mv"
+save v(out) v(vref) v(col)
+set words = ( 0 16 31 )
+let worst_after = 0
+let worst_before = 0
+foreach word $words
+  let bit0 = $word - 2*floor($word/2)
+  let bit1 = floor($word/2) - 2*floor($word/4)
+  let bit2 = floor($word/4) - 2*floor($word/8)
+  let bit3 = floor($word/8) - 2*floor($word/16)
+  let bit4 = floor($word/16)
+  alterparam b0=$&bit0
+  alterparam b1=$&bit1
+  alterparam b2=$&bit2
+  alterparam b3=$&bit3
+  alterparam b4=$&bit4
+  reset
+  tran 2n 6u
+
+  * offsets at the output in auto-zero and after release, gain from the column step
+  let out_az = -1
+  let vref_az = -1
+  let out_read = -1
+  let vref_read = -1
+  let col_read = -1
+  let out_step = -1
+  let col_step = -1
+  meas tran out_az find v(out) at=1.9u
+  meas tran vref_az find v(vref) at=1.9u
+  meas tran out_read find v(out) at=3.9u
+  meas tran vref_read find v(vref) at=3.9u
+  meas tran col_read find v(col) at=3.9u
+  meas tran out_step find v(out) at=6u
+  meas tran col_step find v(col) at=6u
+  if out_az lt 0 | vref_az lt 0 | out_read lt 0 | vref_read lt 0 | col_read lt 0 | out_step lt 0 | col_step lt 0
+    echo "offset: a level was not measured at word $word"
+    quit 1
+  end
+  let gain = -(out_step - out_read)/(col_step - col_read)
+
+  * referred to the column: the ota and buffer offset sees a noise gain of 1 + G
+  let after = 1000*(out_read - vref_read)/gain
+  let before = 1000*(out_az - vref_az)*(1 + gain)/gain
+  echo "gain_word{$word} = $&gain"
+  echo "vos_after_word{$word}_mv = $&after"
+  echo "vos_before_word{$word}_mv = $&before"
+  if abs(after) gt abs(worst_after)
+    let worst_after = after
+  end
+  if abs(before) gt abs(worst_before)
+    let worst_before = before
+  end
+  set worst_after_text = "$&worst_after"
+  set worst_before_text = "$&worst_before"
+  destroy all
+  let worst_after = $worst_after_text
+  let worst_before = $worst_before_text
+end
+
+* the worst of the three words, with its sign
+echo "vos_after_mv = $worst_after_text"
+echo "vos_before_mv = $worst_before_text"
 .endc
 .end
