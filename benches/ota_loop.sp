@@ -1,4 +1,5 @@
-ota_loop: stage loop broken at the summing node by Tian's method
+ota_loop: stage loop broken at the stage's out port by Tian's method
+.include $ROOT/cells/azstage.spice
 .param az=1 b0=1 b1=1 b2=1 b3=1 b4=1
 
 vsupply supply 0 dc {vdd}
@@ -20,8 +21,14 @@ rcol col_s col 10k
 ccol col 0 0.8p
 
 * phases held static
-* az = 1 holds auto-zero, az = 0 amplify
-vaze aze_s 0 dc {vdd*az}
+* az = 1 holds auto-zero, az = 0 amplify. In amplify sn has no DC path, so az_e
+* is held by a replica of the summing-node switch at 100 pA, which leaves the
+* switch near 0.3 GOhm between out and sn. Its pole lies near 1 kHz, far below the
+* crossing, and nothing of the bench sits inside the stage.
+ireplica vdd az_replica dc 100p
+xreplica az_replica az_replica vref 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+eaze aze_replica 0 az_replica 0 {1-az}
+vaze aze_s aze_replica dc {vdd*az}
 raze aze_s az_e 1k
 vazeb azeb_s 0 dc {vdd*(1-az)}
 razeb azeb_s az_eb 1k
@@ -54,21 +61,11 @@ rg3 g3_s g3 1k
 vg4 g4_s 0 dc {vdd*b4}
 rg4 g4_s g4 1k
 
-* azstage, rebuilt here so that the loop can be opened between sn and the ota input
-xota vref inn drv ib vdd 0 ota
-xarray ip sn fp g0 g1 g2 g3 g4 vref vdd 0 cap_array
-xswitches col vref_col ip sn fp out vref az_e az_eb az_d az_db amp ampb smp_col smp_colb smp_ref smp_refb vdd 0 az_switches
-cwip ip 0 5f
-cwfp fp 0 5f
-cwdrv drv 0 3f
+xstage col vref_col vref drv stage_out g0 g1 g2 g3 g4 az_e az_eb az_d az_db amp ampb smp_col smp_colb smp_ref smp_refb ib vdd 0 azstage
 
-* released summing node
-* 1 Gohm holds sn at its auto-zero level in the operating point, since in amplify it has no dc path; its pole near 100 Hz is far below the crossing
-rhold sn out 1g
-
-* loop probe
-vprobe inn sn dc 0 ac 0
-iprobe 0 sn dc 0 ac 0
+* loop probe between the buffer and the stage
+vprobe stage_out out dc 0 ac 0
+iprobe 0 out dc 0 ac 0
 
 * buffer and load
 xbuf drv out ibbuf vdd 0 buffer
@@ -76,7 +73,7 @@ cload out 0 2p
 
 .control
 set num_threads=1
-save v(sn) v(inn) i(vprobe) v(out)
+save v(out) v(stage_out) i(vprobe)
 let mode = 0
 while mode < 3
   if mode = 0
@@ -113,12 +110,18 @@ while mode < 3
   ac dec 40 1k 1g
 
   * double-injection loop gain, returned over injected
-  let tv = -{$vplot}.v(sn)/{$vplot}.v(inn)
+  let tv = -{$vplot}.v(out)/{$vplot}.v(stage_out)
   let ti = (1 + i(vprobe))/(-i(vprobe))
   let loop = (tv*ti - 1)/(tv + ti + 2)
   let loopdb = db(loop)
   let loopph = 180/pi*cph(loop)
+  let ugf_hz = -1
+  let phase_deg = 0
   meas ac ugf_hz when loopdb=0
+  if ugf_hz lt 0
+    echo "ota_loop: no unity-gain crossing in mode $&mode"
+    quit 1
+  end
   meas ac phase_deg find loopph at=ugf_hz
   let pm = 180 + phase_deg
   let ugf_mhz = ugf_hz/1e6
