@@ -1,0 +1,56 @@
+#!/bin/sh
+# Runs every bench once on the schematic at the crossings that the specification's
+# ranges allow beyond the CI corners. Records go to build/crossings/summary.txt.
+set -eu
+out=build/crossings
+rm -rf "$out"
+mkdir -p "$out"
+
+# passives against transistors need corners of their own, so the locked rows
+# and this project's benches are put together with two more corners
+{
+    cat signoff/logread.limits.toml
+    cat <<'TOML'
+
+[[corner]]
+name = "ss_low_rc"
+process = "ss"
+vdd = 1.62
+temp = 0
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_high_rc"
+process = "ff"
+vdd = 1.98
+temp = 70
+res = "high"
+cap = "high"
+
+TOML
+    grep -v '^include' signoff/logread.toml
+} > "$out/crossings.toml"
+
+benches=${BENCHES:-$(awk '/^\[\[bench\]\]/ { getline; sub(/^name = "/, ""); sub(/"$/, ""); print }' signoff/logread.toml)}
+
+run() {
+    label=$1
+    shift
+    for bench in $benches; do
+        # the offset rows are all sigma rows, and signoff takes two samples at the least
+        samples=0
+        [ "$bench" = offset ] && samples=2
+        echo "== $label $bench"
+        signoff sim "$out/crossings.toml" "$bench" --samples "$samples" -j "${JOBS:-8}" \
+            --out "$out/$label.$bench" "$@" 2>&1 | grep -E "^(row|$bench )" || echo "$label $bench: no output"
+    done
+}
+
+{
+    run ss_1v62_70c --corner ss_cold --at vdd=1.62 --at temp=70
+    run ff_1v62_70c --corner ff_hot --at vdd=1.62
+    run ff_1v98_0c --corner ff_hot --at temp=0
+    run ss_low_rc --corner ss_low_rc
+    run ff_high_rc --corner ff_high_rc
+} | tee "$out/summary.txt"
