@@ -21,13 +21,14 @@ cstage near 0 0.85p
 .control
 set num_threads=1
 option gmin=1e-15
-save v(near)
+save v(xpixel.vo)
 let invalid = -1e30
 
+* every figure is read at vo, because the column's own pole near 8 MHz hides the loop's peaking
 foreach current 10p 100p 1n 10n 100n
   alter iph dc = $current
-  ac dec 20 1 100meg
-  let response = vdb(near)
+  ac dec 50 1 1g
+  let response = vdb(xpixel.vo)
   let low_db = response[0]
   let peak = vecmax(response) - low_db
   if peak lt 0
@@ -45,6 +46,32 @@ foreach current 10p 100p 1n 10n 100n
     end
     let f3db_khz = corner_hz / 1e3
     print f3db_khz
+  end
+
+  * loop phase margin, estimated
+  * The loop is closed inside the cell and cannot be opened from a port, so the
+  * closed-loop response is fitted with two poles: at the natural frequency its
+  * phase has turned by 90 degrees and its magnitude is Q times the low-frequency
+  * level. A two-pole loop with that Q has pm = atan(2z / sqrt(sqrt(1 + 4z^4) - 2z^2)), z = 1/2Q.
+  if $current = 100n
+    let turn = (cph(v(xpixel.vo)) - cph(v(xpixel.vo))[0]) * 180 / pi
+    let natural_hz = invalid
+    meas ac natural_hz when turn = -90 fall = 1
+    if natural_hz = invalid
+      echo "pixel_ac: 90 degree point not found"
+      quit 1
+    end
+    let magnitude_db = invalid
+    meas ac magnitude_db find response at = $&natural_hz
+    if magnitude_db = invalid
+      echo "pixel_ac: level at the natural frequency not found"
+      quit 1
+    end
+    let q = 10^((magnitude_db - low_db) / 20)
+    let z = 1 / (2 * q)
+    let loop_pm_deg = atan(2 * z / sqrt(sqrt(1 + 4 * z^4) - 2 * z^2)) * 180 / pi
+    let natural_mhz = natural_hz / 1e6
+    print natural_mhz q loop_pm_deg
   end
 end
 .endc
