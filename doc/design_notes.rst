@@ -63,6 +63,35 @@ Control-language comparisons
   lost when a new analysis makes a new plot, so they are kept in ``set``
   variables.
 
+Peaking hidden behind the column
+  The pixel_ac bench read its peaking at the column, where the pole of the
+  follower and 1.65 pF near 8 MHz hid the loop's peaking (0.22 dB). Read at
+  vo, the loop with 40 fF and 0.5 uA peaked by 1.41 dB at tt and 1.88 dB at
+  ff, 1.98 V and 0 C. The bench now reads at vo. Cm is 103 fF and the
+  amplifier runs at 2 uA, so no decade peaks at any corner or crossing, and
+  the bandwidth at 1 nA is 33 kHz or more.
+
+Trim noise taken at the wrong instant
+  The trim_noise estimate took the stage's auto-zero sample as the first
+  instant of a decision. The comparator auto-zeroes after the stage has
+  released and stores the stage output, which already holds that sample, so
+  the sample cancels. The bench now takes the column noise at the comparator's
+  release (1 nA) and at the strobe (10 nA), 11 us later, both through the
+  amplifying stage, and adds the comparator's release and strobe noise.
+
+Pixel noise in the trim decision
+  With 40 fF and 0.5 uA, a nine-vote decision carried 1.44 % at three sigma
+  at tt, mostly from the feedback device and the amplifier's input device.
+  A 103 fF Miller capacitor, a 2 uA amplifier of four load units, decoupled
+  bias lines and a column sink replica of four units bring it to 1.06 % at
+  tt and 1.09 % at ss_cold. The capacitor sets the dark start-up time (874 us
+  at ss, 1.62 V and 70 C), so it cannot grow further.
+
+Stronger reference diode
+  Four units in the vbp_pix diode and its nfet mirror raised the trim noise
+  from 1.074 % to 1.082 %. The reference diode's noise was then mirrored at
+  twice the gain, so the diode stays one unit.
+
 Gain stage and buffer
 ---------------------
 
