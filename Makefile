@@ -4,15 +4,22 @@ BENCH ?= trim
 CORNER ?= tt
 RTL := rtl/trim_ctrl.sv rtl/trim_cosim.sv
 
-.PHONY: all cosim sim test unit clean
+.PHONY: all cosim layout sim test unit clean
 
-all: cosim
+all: cosim layout
 
 cosim: build/rtl/trim_cosim.vvp
 
 build/rtl/trim_cosim.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s trim_cosim $(RTL)
+
+layout: build/layout/azstage.gds
+
+build/layout/azstage.gds: layout/azstage.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/azstage.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@
 
 sim: all
 	signoff sim signoff/logread.toml $(BENCH) --corner $(CORNER)

@@ -186,17 +186,4 @@ xcfb44 sn fp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcfb45 sn fp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcfb46 sn fp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* bottom-plate parasitics
-* met3 plate to substrate, about 0.45 fF a unit from its area and perimeter
-cbip ip vss 25.2f
-cbp0 p0 vss 0.45f
-cbp1 p1 vss 0.9f
-cbp2 p2 vss 1.8f
-cbp3 p3 vss 3.6f
-cbp4 p4 vss 7.2f
-cbfp fp vss 21.2f
-
-* wire estimate
-cwsn sn vss 15f
-
 .ends cap_array
