@@ -165,20 +165,20 @@ foreach pair [lrange $pairs end-2 end] {
 }
 
 # each interior line of units has its own channel of bottom-plate tracks below it
-set plate_nets {ip fp p0 p1 p2 p3 p4}
-set array_tracks [llength $plate_nets]
-lappend bands [dict create kind ring height 2.4 above {} first 0.6 margin 1.5 \
-    below [list [list vss [expr {$unit_pitch + 1.2}] 0 m3] [list vss [expr {$columns * $unit_pitch + 1.2}] 0 m3]]]
+# ip and fp lie next to the sn strip below the channel, and vss shields the bits from it
+set plate_nets {p0 p1 p2 p3 p4 vss fp ip}
+set ring_pins [list [list vss [expr {$unit_pitch + 2.9}] 0 m3] [list vss [expr {$columns * $unit_pitch + 2.9}] 0 m3]]
+lappend bands [dict create kind ring height 2.4 above {} first 0.6 margin 2.0 below $ring_pins]
 for {set j 0} {$j < $lines} {incr j} {
-    set below {}
+    set below [list [list vss 2.9 0 m3] [list vss [expr {($columns + 1) * $unit_pitch + 2.9}] 0 m3]]
     for {set i 0} {$i < $columns} {incr i} {
         set net $unit([expr {$i - $cx}],[expr {$j - $cy}])
-        if {$net eq "dummy"} continue
-        lappend below [list $net [expr {($i + 1) * $unit_pitch + 1.2}] 0 m3]
+        if {$net eq "dummy"} { set net vss }
+        lappend below [list $net [expr {($i + 1) * $unit_pitch + 2.9}] 0 m3]
     }
-    lappend bands [dict create kind line index $j height 2.4 above {} below $below first 0.6 margin 1.5 fixed $plate_nets]
+    lappend bands [dict create kind line index $j height 2.4 above {} below $below first 0.6 margin 2.0 fixed $plate_nets]
 }
-lappend bands [dict create kind ring height 2.4 above {} below {} first 0.6 margin 1.5 fixed $plate_nets]
+lappend bands [dict create kind ring height 2.4 above {} below $ring_pins first 0.6 margin 2.0 fixed $plate_nets]
 
 # stack the bands and place their tracks
 set y 0.0
@@ -192,7 +192,10 @@ foreach band $bands {
         set order [dict get $band fixed]
         set count [llength $order]
     } else {
-        set order $nets
+        # sn takes the track farthest from the parts, so no branch crosses it, with vss beside it
+        set order {}
+        foreach net $nets { if {$net ni {sn vss}} { lappend order $net } }
+        foreach net {vss sn} { if {$net in $nets} { lappend order $net } }
         set count [llength $order]
     }
     set base [expr {$y + [dict get $band margin] + [dict get $band first] + max($count - 1, 0) * $pitch}]
@@ -202,11 +205,16 @@ foreach band $bands {
     }
     if {[llength $nets]} { lappend channel_list b$band_index }
     set band_base($band_index) $base
+    set band_floor($band_index) [expr {$base - [dict get $band first] - max($count - 1, 0) * $pitch}]
     set y [expr {$base + [dict get $band height]}]
 
     set nets {}
     foreach pin [dict get $band above] { lappend nets [lindex $pin 0] }
     set nets [lsort -unique $nets]
+    set order {}
+    foreach net $nets { if {$net ni {sn vss}} { lappend order $net } }
+    foreach net {vss sn} { if {$net in $nets} { lappend order $net } }
+    set nets $order
     if {[llength $nets]} {
         set k 0
         foreach net $nets {
@@ -219,7 +227,7 @@ foreach band $bands {
     set y [expr {$y + 0.5}]
     incr band_index
 }
-set sn_bus [expr {$band_base([expr {$band_index - 1}]) - ($band_base([expr {$band_index - 1}]) - $band_base([expr {$band_index - 2}]) - 2.4) / 2.0}]
+set sn_bus [expr {$band_base([expr {$band_index - 2}]) + 3.3}]
 
 # trunks on met3 at the left, for ports and for nets in more than one channel
 set seen {}
@@ -290,29 +298,31 @@ foreach band $bands {
                 set net $unit([expr {$i - $cx}],[expr {$j - $cy}])
                 at $x $base
                 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${net}_${j}_$i w 2 l 2
-                # an interior dummy has both plates on sn
+                # an interior dummy has both plates on vss
                 if {$net eq "dummy"} {
                     rect metal4 [expr {$x + 1.9}] [expr {$base + 0.7}] [expr {$x + 3.5}] [expr {$base + 1.7}]
                 }
             }
-            if {$j == 0} { set first_line $base }
-            set last_line $base
+            set line_y($j) $base
         }
     }
     incr band_index
 }
 
-# ring columns on met4
-foreach i [list 0 [expr {$columns + 1}]] {
-    set top [expr {$i == 0 ? $last_line + 1.7 : $ring_y(top) + 1.7}]
-    rect metal4 [expr {$i * $unit_pitch + 0.7}] [expr {$ring_y(bottom) + 1}] [expr {$i * $unit_pitch + 1.7}] $top
+# top plates: each unit reaches up to an sn strip above its line, and a spine outside the ring joins the strips
+# no sn wire crosses or runs beside a bottom-plate track but ip's, so every bit sees the same wiring per unit
+set spine [expr {($columns + 1) * $unit_pitch + 4.5}]
+for {set j 0} {$j < $lines} {incr j} {
+    set y $line_y($j)
+    for {set i 1} {$i <= $columns} {incr i} {
+        if {$unit([expr {$i - 1 - $cx}],[expr {$j - $cy}]) eq "dummy"} continue
+        rect metal4 [expr {$i * $unit_pitch + 0.7}] [expr {$y + 1.9}] [expr {$i * $unit_pitch + 1.7}] [expr {$y + 3.0}]
+    }
+    set left [expr {$j == $lines - 1 ? $trunk_x(sn) - 0.5 : 4.0}]
+    rect metal4 $left [expr {$y + 2.8}] [expr {$spine + 0.7}] [expr {$y + 3.8}]
 }
-
-# top plates: a met4 column over every interior column, joined by the sn bus above the last line
-for {set i 1} {$i <= $columns} {incr i} {
-    rect metal4 [expr {$i * $unit_pitch + 0.7}] [expr {$first_line + 1}] [expr {$i * $unit_pitch + 1.7}] [expr {$sn_bus + 0.5}]
-}
-rect metal4 [expr {$trunk_x(sn) - 0.5}] [expr {$sn_bus - 0.5}] [expr {$columns * $unit_pitch + 1.7}] [expr {$sn_bus + 0.5}]
+rect metal4 $spine [expr {$line_y(0) + 2.8}] [expr {$spine + 0.7}] [expr {$line_y([expr {$lines - 1}]) + 3.8}]
+set sn_bus [expr {$line_y([expr {$lines - 1}]) + 3.3}]
 rect via3 [expr {$trunk_x(sn) - 0.16}] [expr {$sn_bus - 0.16}] [expr {$trunk_x(sn) + 0.16}] [expr {$sn_bus + 0.16}]
 
 # branches and stubs to their tracks
@@ -335,7 +345,9 @@ foreach band $bands {
                 rect metal1 [expr {$x - 0.13}] [expr {$track - 0.16}] [expr {$x + 0.13}] [expr {$track + 0.16}]
                 rect via1 [expr {$x - 0.13}] [expr {$track - 0.13}] [expr {$x + 0.13}] [expr {$track + 0.13}]
             } else {
-                rect metal3 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.1}]
+                # every unit's stub runs the whole channel, so that each unit sees the same wiring
+                set bottom [expr {[dict exists $band fixed] ? $band_floor($band_index) : $track}]
+                rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.1}]
                 rect via2 [expr {$x - 0.14}] [expr {$track - 0.14}] [expr {$x + 0.14}] [expr {$track + 0.14}]
             }
         }
