@@ -198,7 +198,9 @@ foreach band $bands {
         foreach net {vss sn} { if {$net in $nets} { lappend order $net } }
         set count [llength $order]
     }
-    set base [expr {$y + [dict get $band margin] + [dict get $band first] + max($count - 1, 0) * $pitch}]
+    # sn keeps 2 um more from the channel beyond it
+    set margin [expr {[dict get $band margin] + ("sn" in $nets ? 2.0 : 0)}]
+    set base [expr {$y + $margin + [dict get $band first] + max($count - 1, 0) * $pitch}]
     foreach net $nets {
         set track [expr {$base - [dict get $band first] - [lsearch $order $net] * $pitch}]
         dict set channel_y "b$band_index" $net $track
@@ -222,7 +224,7 @@ foreach band $bands {
             incr k
         }
         lappend channel_list a$band_index
-        set y [expr {$y + 1.0 + ($k - 1) * $pitch + 0.5}]
+        set y [expr {$y + 1.0 + ($k - 1) * $pitch + 0.5 + ("sn" in $nets ? 2.0 : 0)}]
     }
     set y [expr {$y + 0.5}]
     incr band_index
@@ -235,10 +237,12 @@ foreach channel $channel_list {
     foreach net [dict keys [dict get $channel_y $channel]] { dict lappend seen $net $channel }
 }
 dict lappend seen sn bus
+# sn's trunk is the outermost, with vss as its only neighbour
 set trunk_nets {}
 foreach net [lsort [dict keys $seen]] {
-    if {[llength [dict get $seen $net]] > 1 || $net in $ports} { lappend trunk_nets $net }
+    if {$net ni {sn vss} && ([llength [dict get $seen $net]] > 1 || $net in $ports)} { lappend trunk_nets $net }
 }
+lappend trunk_nets vss sn
 foreach net $ports { if {![dict exists $seen $net]} { error "port $net is never used" } }
 set k 0
 foreach net $trunk_nets {
