@@ -20,6 +20,7 @@ set trunk_pitch 0.7
 set trunk_start -2.0
 set device_gap 1.0
 set unit_pitch 5.0
+set line_pitch 9.7
 
 # device rows, bottom to top: {name type w l drain gate source}
 # type n, lvt or p, with the body on vss for n and lvt and on vdd for p
@@ -89,7 +90,7 @@ proc mos_shape {type w l} {
     return [list $bx $by $gate]
 }
 
-# pins are {net x y direction layer}, y from the row's base
+# pins are {net x y layer}, with y from the base of their row
 # a band is one row of parts with a channel of tracks below it and, for mos rows, one above
 set bands {}
 foreach row $rows {
@@ -124,6 +125,7 @@ set columns 13
 set lines 11
 set cx [expr {$columns / 2}]
 set cy [expr {$lines / 2}]
+# bit 0 takes the centre, and the odd unit of Cf is met by three units whose offsets sum to zero
 set unit(0,0) p0
 foreach {dx dy} {0 2 1 -1 -1 -1} { set unit($dx,$dy) fp }
 foreach {dx dy} {0 -2 -1 1 1 1} { set unit($dx,$dy) dummy }
@@ -135,7 +137,7 @@ for {set dy -$cy} {$dy <= $cy} {incr dy} {
         if {[info exists unit($dx,$dy)] || [info exists taken($dx,$dy)]} continue
         set taken($dx,$dy) 1
         set taken([expr {-$dx}],[expr {-$dy}]) 1
-        set radius [expr {hypot($dx * $unit_pitch, $dy * 7.8)}]
+        set radius [expr {hypot($dx * $unit_pitch, $dy * $line_pitch)}]
         lappend pairs [list $radius [expr {abs($dy)}] $dx $dy]
     }
 }
