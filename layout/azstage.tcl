@@ -182,6 +182,14 @@ for {set j 0} {$j < $lines} {incr j} {
 }
 lappend bands [dict create kind ring height 2.4 above {} below $ring_pins first 0.6 margin 2.0 fixed $plate_nets]
 
+# sn takes the track farthest from the parts, so no branch crosses it, with vss beside it
+proc track_order {nets} {
+    set order {}
+    foreach net [lsort -unique $nets] { if {$net ni {sn vss}} { lappend order $net } }
+    foreach net {vss sn} { if {$net in $nets} { lappend order $net } }
+    return $order
+}
+
 # stack the bands and place their tracks
 set y 0.0
 set channel_list {}
@@ -194,10 +202,7 @@ foreach band $bands {
         set order [dict get $band fixed]
         set count [llength $order]
     } else {
-        # sn takes the track farthest from the parts, so no branch crosses it, with vss beside it
-        set order {}
-        foreach net $nets { if {$net ni {sn vss}} { lappend order $net } }
-        foreach net {vss sn} { if {$net in $nets} { lappend order $net } }
+        set order [track_order $nets]
         set count [llength $order]
     }
     # sn keeps 2 um more from the channel beyond it
@@ -214,11 +219,7 @@ foreach band $bands {
 
     set nets {}
     foreach pin [dict get $band above] { lappend nets [lindex $pin 0] }
-    set nets [lsort -unique $nets]
-    set order {}
-    foreach net $nets { if {$net ni {sn vss}} { lappend order $net } }
-    foreach net {vss sn} { if {$net in $nets} { lappend order $net } }
-    set nets $order
+    set nets [track_order $nets]
     if {[llength $nets]} {
         set k 0
         foreach net $nets {
@@ -328,7 +329,6 @@ for {set j 0} {$j < $lines} {incr j} {
     rect metal4 $left [expr {$y + 2.8}] [expr {$spine + 0.7}] [expr {$y + 3.8}]
 }
 rect metal4 $spine [expr {$line_y(0) + 2.8}] [expr {$spine + 0.7}] [expr {$line_y([expr {$lines - 1}]) + 3.8}]
-set sn_bus [expr {$line_y([expr {$lines - 1}]) + 3.3}]
 rect via3 [expr {$trunk_x(sn) - 0.16}] [expr {$sn_bus - 0.16}] [expr {$trunk_x(sn) + 0.16}] [expr {$sn_bus + 0.16}]
 
 # branches and stubs to their tracks
