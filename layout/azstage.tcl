@@ -283,7 +283,7 @@ foreach band $bands {
             }
         }
         ring {
-            # both plates of every ring unit are tied on met4, and the ring is open at the top left for the sn bus
+            # both plates of every ring unit are tied on met4
             set top [expr {$band_index == [llength $bands] - 1}]
             for {set i 0} {$i <= $columns + 1} {incr i} {
                 set x [expr {$i * $unit_pitch}]
@@ -291,7 +291,6 @@ foreach band $bands {
                 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ring[expr {$top ? "t" : "b"}]$i w 2 l 2
             }
             rect metal4 0.5 [expr {$base + 0.7}] [expr {($columns + 1) * $unit_pitch + 3.7}] [expr {$base + 1.7}]
-            set ring_y([expr {$top ? "top" : "bottom"}]) $base
         }
         line {
             set j [dict get $band index]
