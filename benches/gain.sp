@@ -1,5 +1,6 @@
 gain: stage gain at each of the 32 gain words
 .include $ROOT/cells/azstage.spice
+.include $ROOT/cells/buffer.spice
 .param b0=0 b1=0 b2=0 b3=0 b4=0
 * adjacent gains differ by 1.2 % to 1.8 %, so the step has to be resolved to better than 0.01 %
 .options reltol=1e-4
