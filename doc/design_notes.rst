@@ -186,6 +186,46 @@ Loop benches out of step with their cells
   cmp_loop still held the old devices and reported the old margin. It was
   brought in step, and both benches must change with their cells.
 
+Drawn auto-zero stage
+---------------------
+
+Step of bit 4 after extraction
+  The first drawn array gave a step of 2.58 % from word 15 to word 16 in the
+  gain bench at tt on the extracted stage. Extraction put 1.72 fF of wiring
+  between sn and each unit of bit 4 against 0.93 fF for a unit of C0. The sn
+  columns on met4 ran over the plate stubs and crossed every bottom-plate
+  track, so each capacitor's share grew with the length of its own tracks.
+  Each unit now reaches an sn strip above its own line, a spine outside the
+  dummy ring joins the strips, every plate stub runs the whole depth of its
+  channel, and sn takes the far track of each channel with vss beside it.
+  The step fell to 1.89 %.
+
+Trunk beside bit 4
+  The sn trunk ran 3.5 um from the bit 4 trunk over the height of the array,
+  with only short trunks between them, and added 4 fF to bit 4. The sn trunk
+  is now the outermost, with the vss trunk as its one neighbour. Every unit
+  then sees 0.89 fF to 1.05 fF of wiring to sn, and the extracted step is
+  1.81 % at tt against 1.79 % on the schematic.
+
+Gain row of the stage's own configuration
+  In kind analog, signoff fails a row whose bench holds a listed cell with no
+  layout ("buffer has no layout yet; met on the schematic") and judges the
+  figure only in the item gain_step/schematic. The buffer, which the row
+  needs as the stage's load, is taken into the gain deck by an include and
+  is not listed in that configuration, so the row is judged on the extracted
+  stage with a schematic buffer, and signoff notes the deck's kit devices
+  that lie in no layout. The column's configuration lists the buffer, so
+  there the deck's copy is dropped as usual.
+
+Loop bench with an extracted stage
+  The stage's loop bench opened the loop between the summing node and the
+  OTA input, so it rebuilt the stage from its leaf cells and could not run
+  on the drawn block. It now opens the loop at the stage's out port, between
+  the buffer and the stage. In amplify the summing node has no DC path there,
+  so a replica of the summing-node switch at 100 pA holds az_e and leaves the
+  switch near 0.3 GOhm, with its pole far below the crossing. The margins
+  moved by less than 0.1 degree against the old bench on the schematic.
+
 Crossings outside CI
 --------------------
 
