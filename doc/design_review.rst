@@ -179,3 +179,86 @@ simulations of this commit show.
      - The comment in the comparator netlist is corrected. Both switches are
        closed at the strobe, so the figure is not affected.
      - cmp_decide bench
+
+Review of the first cut
+-----------------------
+
+The whole column of the first cut was rerun at tt, ss_cold and ff_hot with
+its waveforms and netlists read. Three of its figures did not hold, and three
+of its benches could not serve the drawn stage or were out of proportion.
+Figures below are from the schematic unless the extracted stage is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - pixel_ac at 100 nA read its peaking on the column, behind the pole
+       of the follower and 1.65 pF near 8 MHz, and reported 0.22 dB. Read
+       at the pixel output vo, the loop peaked by 1.41 dB at tt, 1.65 dB at
+       ff_hot and 1.88 dB at ff, 1.98 V and 0 C, against 1.5 dB.
+     - high
+     - The bench reads peak_db at v(xpixel.vo) at every decade and estimates
+       the loop's phase margin at 100 nA from a two-pole fit at the same
+       node. The Miller capacitor is 103 fF and the amplifier runs at 2 uA,
+       so no decade peaks at any corner or crossing, the bandwidth at 1 nA
+       is 33 kHz or more and the dark start-up stays under 880 us.
+     - pixel_ac bench (peak_db, loop_pm_deg, f3db_khz) at every corner;
+       startup bench; the planted fault miller_to_vss
+   * - V2
+     - cmp_decide with 30 mismatch samples at tt: the flip point's sigma
+       was 2.05 % against 0.23 %, because the latch's offset was never
+       stored and reached the input through a preamplifier gain of about 8
+       behind two halving dividers. Two of eight mismatch trims fell outside
+       97 to 103 mV/decade.
+     - high
+     - COMPARATOR_FIX
+     - cmp_decide with 30 samples (row flip_sigma); trim with 30 samples
+       (row trim_mismatch); cmp_loop at every corner
+   * - V3
+     - The four 10 um centring plates carried 0.28 % sigma each, so the
+       ratio that centres the search moved by 0.84 % at three sigma.
+     - high
+     - CENTRING_FIX
+     - cmp_decide with 30 samples (row flip_sigma) and without mismatch at
+       every corner (row search_centring)
+   * - V4
+     - The trim noise estimate left out the stage and the comparator and
+       read 1.77 % at three sigma after nine votes against 1.1 %.
+     - high
+     - The estimate now follows the decision from the comparator's release
+       (1 nA) to the strobe (10 nA), both through the amplifying stage,
+       and adds the comparator's sampled noise, referred to the column by
+       the stage gain measured in the same run. The stage's own auto-zero
+       sample lies in both levels that the latch compares and cancels. The
+       bias lines are decoupled with MIM capacitors, the Miller capacitor is
+       103 fF and the amplifier carries 2 uA. VOTES stays at 9.
+     - trim_noise bench (vote9_3sigma_pct) at every corner
+   * - V5
+     - The offset bench referred the output offset to the column by an
+       ideal 72/47 at word 16 alone.
+     - low
+     - The bench measures the stage gain from a column step in the same run
+       at words 0, 16 and 31, and reports the worst word for each sample.
+     - offset bench with 30 samples (rows offset, offset_stretch,
+       offset_before)
+   * - V6
+     - ota_loop rebuilt the stage from its cells to open the loop at the
+       summing node, so it could not simulate the drawn stage.
+     - medium
+     - The loop is opened at the stage's out port, between the buffer and
+       the stage. A bench replica of the summing-node switch biases az_e in
+       amplify, so the summing node keeps a DC path of about 0.3 GOhm.
+     - ota_loop bench on the extracted stage at every corner
+   * - V7
+     - benches/phases.sp was 643 lines of repeated measures.
+     - low
+     - The bench is one page that loops over the ten changeovers and the
+       sixteen gates and prints the same figures (2.845 ns at tt and
+       2.261 ns at ff_hot, as before).
+     - phases bench (gap_min_ns) at every corner
