@@ -1,4 +1,5 @@
-comparator preamplifier loop in auto-zero
+comparator preamplifier loops in auto-zero
+.include $ROOT/cells/comparator.spice
 
 * supply and bias
 vsup vsrc 0 {vdd}
@@ -19,114 +20,183 @@ rth th_src vth 1k
 vtl tl_src 0 0.65
 rtl tl_src vtl 1k
 
-* comparator front end with its own sizes
-xcs sig_in sig sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcr ref_in ref_plate sky130_fd_pr__cap_mim_m3_1 w=10 l=10.16
-xcps sig_in 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcpr ref_in 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-csig_in sig_in 0 2f
-cref_in ref_in 0 2f
-xcrp ref_plate 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xthn ref_plate high vth 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xthp ref_plate low vth vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtln ref_plate low vtl 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtlp ref_plate high vtl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xazsn sig_in high sig_loop 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xazsp sig_in low sig_loop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xazrn ref_in high ref_loop 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xazrp ref_in low ref_loop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpre sig_in ref_in pre_p pre_m ib vdd 0 preamp
-cpre_p pre_p 0 2f
-cpre_m pre_m 0 2f
-xsa pre_p pre_m low sa_p sa_m vdd 0 strongarm
+* comparator with each stage's auto-zero loop opened at its ports
+* Each probe sits between a stage output (y) and the short that returns it to the
+* opposite input (x). A probe at rest closes its loop.
+xcmp sig vth vtl high low high low low high low q ib
++ out1p out1m fb1p fb1m out2p out2m fb2p fb2m vdd 0 comparator_core
+cq q 0 5f
 
-* loop probes, x towards the switch and y on the preamplifier output
-vinj_sig sig_loop pre_m dc 0 ac 0
-iinj_sig 0 sig_loop dc 0 ac 0
-vinj_ref ref_loop pre_p dc 0 ac 0
-iinj_ref 0 ref_loop dc 0 ac 0
+vinj1m fb1m out1m dc 0 ac 0
+iinj1m 0 fb1m dc 0 ac 0
+vinj1p fb1p out1p dc 0 ac 0
+iinj1p 0 fb1p dc 0 ac 0
+vinj2m fb2m out2m dc 0 ac 0
+iinj2m 0 fb2m dc 0 ac 0
+vinj2p fb2p out2p dc 0 ac 0
+iinj2p 0 fb2p dc 0 ac 0
 
 .control
 set num_threads=1
-save v(sig_loop) v(pre_m) v(ref_loop) v(pre_p) i(vinj_sig) i(vinj_ref)
+save v(fb1m) v(out1m) v(fb1p) v(out1p) v(fb2m) v(out2m) v(fb2p) v(out2p)
++ i(vinj1m) i(vinj1p) i(vinj2m) i(vinj2p)
 
-* differential mode, antisymmetric injection
-alter vinj_sig acmag = 1
-alter vinj_ref acmag = 1
-alter vinj_ref acphase = 180
+* stage 1, differential mode, antisymmetric injection
+alter vinj1m acmag = 1
+alter vinj1p acmag = 1
+alter vinj1p acphase = 180
 ac dec 40 1k 10g
-alter vinj_sig acmag = 0
-alter vinj_ref acmag = 0
-alter iinj_sig acmag = 1
-alter iinj_ref acmag = 1
-alter iinj_ref acphase = 180
-ac dec 40 1k 10g
-
-* common mode, symmetric injection
-alter iinj_sig acmag = 0
-alter iinj_ref acmag = 0
-alter vinj_sig acmag = 1
-alter vinj_ref acmag = 1
-alter vinj_ref acphase = 0
-ac dec 40 1k 10g
-alter vinj_sig acmag = 0
-alter vinj_ref acmag = 0
-alter iinj_sig acmag = 1
-alter iinj_ref acmag = 1
-alter iinj_ref acphase = 0
+alter vinj1m acmag = 0
+alter vinj1p acmag = 0
+alter iinj1m acmag = 1
+alter iinj1p acmag = 1
+alter iinj1p acphase = 180
 ac dec 40 1k 10g
 
-* return ratios seen from each side
-let tv = -ac1.v(pre_m)/ac1.v(sig_loop)
-let iy = ac2.i(vinj_sig)
+* stage 1, common mode, symmetric injection
+alter iinj1m acmag = 0
+alter iinj1p acmag = 0
+alter vinj1m acmag = 1
+alter vinj1p acmag = 1
+alter vinj1p acphase = 0
+ac dec 40 1k 10g
+alter vinj1m acmag = 0
+alter vinj1p acmag = 0
+alter iinj1m acmag = 1
+alter iinj1p acmag = 1
+alter iinj1p acphase = 0
+ac dec 40 1k 10g
+alter iinj1m acmag = 0
+alter iinj1p acmag = 0
+
+* stage 1, return ratios seen from each side
+let tv = -ac1.v(out1m)/ac1.v(fb1m)
+let iy = ac2.i(vinj1m)
 let ti = iy/(1 - iy)
-let dm_sig = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac1.v(pre_p)/ac1.v(ref_loop)
-let iy = -ac2.i(vinj_ref)
+let loop_m = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac1.v(out1p)/ac1.v(fb1p)
+let iy = -ac2.i(vinj1p)
 let ti = iy/(1 - iy)
-let dm_ref = (tv*ti - 1)/(tv + ti + 2)
-let tv = -ac3.v(pre_m)/ac3.v(sig_loop)
-let iy = ac4.i(vinj_sig)
+let loop_p = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac3.v(out1m)/ac3.v(fb1m)
+let iy = ac4.i(vinj1m)
 let ti = iy/(1 - iy)
-let cm_sig = (tv*ti - 1)/(tv + ti + 2)
+let loop_cm = (tv*ti - 1)/(tv + ti + 2)
+let db_m = db(loop_m)
+let db_p = db(loop_p)
+let deg_m = cph(loop_m)*180/pi
+let deg_p = cph(loop_p)*180/pi
+let db_cm = db(loop_cm)
 
-let dm_sig_db = db(dm_sig)
-let dm_ref_db = db(dm_ref)
-let dm_sig_deg = cph(dm_sig)*180/pi
-let dm_ref_deg = cph(dm_ref)*180/pi
-let cm_sig_db = db(cm_sig)
-
-* phase margin of the differential loop from each side
-let ugf_sig = 0
-let ugf_ref = 0
-meas ac ugf_sig when dm_sig_db=0 fall=1
-meas ac ugf_ref when dm_ref_db=0 fall=1
-let phase_sig = -360
-let phase_ref = -360
-if ugf_sig > 0
-  meas ac phase_sig find dm_sig_deg at=ugf_sig
+* stage 1, phase margin from each side
+let ugf_m = 0
+let ugf_p = 0
+meas ac ugf_m when db_m=0 fall=1
+meas ac ugf_p when db_p=0 fall=1
+let phase_m = -360
+let phase_p = -360
+if ugf_m gt 0
+  meas ac phase_m find deg_m at=$&ugf_m
 else
-  echo "error: signal-side loop never crosses unity gain"
+  echo "error: stage 1 loop never crosses unity gain from the m side"
 end
-if ugf_ref > 0
-  meas ac phase_ref find dm_ref_deg at=ugf_ref
+if ugf_p gt 0
+  meas ac phase_p find deg_p at=$&ugf_p
 else
-  echo "error: reference-side loop never crosses unity gain"
+  echo "error: stage 1 loop never crosses unity gain from the p side"
 end
-let pm_sig = 180 + phase_sig
-let pm_ref = 180 + phase_ref
-let ugf_sig_mhz = ugf_sig/1e6
-let ugf_ref_mhz = ugf_ref/1e6
-let dc_sig = dm_sig_db[0]
-let dc_ref = dm_ref_db[0]
-let cm_peak = vecmax(cm_sig_db)
+let pm_m = 180 + phase_m
+let pm_p = 180 + phase_p
+let ugf_m_mhz = ugf_m/1e6
+let ugf_p_mhz = ugf_p/1e6
+let dc_m = db_m[0]
+let dc_p = db_p[0]
+let cm_peak = vecmax(db_cm)
+echo "pm_deg = $&pm_m"
+echo "pm_deg = $&pm_p"
+echo "ugf_mhz = $&ugf_m_mhz"
+echo "ugf_mhz = $&ugf_p_mhz"
+echo "loop_gain_db = $&dc_m"
+echo "loop_gain_db = $&dc_p"
+echo "cm_loop_peak_db = $&cm_peak"
 
-echo "pm_deg = $&pm_sig"
-echo "pm_deg = $&pm_ref"
-echo "ugf_mhz = $&ugf_sig_mhz"
-echo "ugf_mhz = $&ugf_ref_mhz"
-echo "loop_gain_db = $&dc_sig"
-echo "loop_gain_db = $&dc_ref"
+* stage 2, differential mode, antisymmetric injection
+alter vinj2m acmag = 1
+alter vinj2p acmag = 1
+alter vinj2p acphase = 180
+ac dec 40 1k 10g
+alter vinj2m acmag = 0
+alter vinj2p acmag = 0
+alter iinj2m acmag = 1
+alter iinj2p acmag = 1
+alter iinj2p acphase = 180
+ac dec 40 1k 10g
+
+* stage 2, common mode, symmetric injection
+alter iinj2m acmag = 0
+alter iinj2p acmag = 0
+alter vinj2m acmag = 1
+alter vinj2p acmag = 1
+alter vinj2p acphase = 0
+ac dec 40 1k 10g
+alter vinj2m acmag = 0
+alter vinj2p acmag = 0
+alter iinj2m acmag = 1
+alter iinj2p acmag = 1
+alter iinj2p acphase = 0
+ac dec 40 1k 10g
+alter iinj2m acmag = 0
+alter iinj2p acmag = 0
+
+* stage 2, return ratios seen from each side
+let tv = -ac5.v(out2m)/ac5.v(fb2m)
+let iy = ac6.i(vinj2m)
+let ti = iy/(1 - iy)
+let loop_m = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac5.v(out2p)/ac5.v(fb2p)
+let iy = -ac6.i(vinj2p)
+let ti = iy/(1 - iy)
+let loop_p = (tv*ti - 1)/(tv + ti + 2)
+let tv = -ac7.v(out2m)/ac7.v(fb2m)
+let iy = ac8.i(vinj2m)
+let ti = iy/(1 - iy)
+let loop_cm = (tv*ti - 1)/(tv + ti + 2)
+let db_m = db(loop_m)
+let db_p = db(loop_p)
+let deg_m = cph(loop_m)*180/pi
+let deg_p = cph(loop_p)*180/pi
+let db_cm = db(loop_cm)
+
+* stage 2, phase margin from each side
+let ugf_m = 0
+let ugf_p = 0
+meas ac ugf_m when db_m=0 fall=1
+meas ac ugf_p when db_p=0 fall=1
+let phase_m = -360
+let phase_p = -360
+if ugf_m gt 0
+  meas ac phase_m find deg_m at=$&ugf_m
+else
+  echo "error: stage 2 loop never crosses unity gain from the m side"
+end
+if ugf_p gt 0
+  meas ac phase_p find deg_p at=$&ugf_p
+else
+  echo "error: stage 2 loop never crosses unity gain from the p side"
+end
+let pm_m = 180 + phase_m
+let pm_p = 180 + phase_p
+let ugf_m_mhz = ugf_m/1e6
+let ugf_p_mhz = ugf_p/1e6
+let dc_m = db_m[0]
+let dc_p = db_p[0]
+let cm_peak = vecmax(db_cm)
+echo "pm_deg = $&pm_m"
+echo "pm_deg = $&pm_p"
+echo "ugf_mhz = $&ugf_m_mhz"
+echo "ugf_mhz = $&ugf_p_mhz"
+echo "loop_gain_db = $&dc_m"
+echo "loop_gain_db = $&dc_p"
 echo "cm_loop_peak_db = $&cm_peak"
 .endc
 .end

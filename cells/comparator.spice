@@ -1,17 +1,32 @@
-.subckt comparator sig vth vtl azc_e azc_eb azc_d azc_db cmp cmpb clk q ib vdd vss
+.subckt comparator_core sig vth vtl azc_e azc_eb azc_d azc_db cmp cmpb clk q ib
++ out1p out1m fb1p fb1m out2p out2m fb2p fb2m vdd vss
+
+* bias
+xref ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of every nmos mirror, 1 uA reference diode
+xpsink vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 1 uA into the pmos bias diode
+xpdiode1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit, eight share 1 uA
+xpdiode2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit, eight share 1 uA
+xpdiode3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit, eight share 1 uA
+xpdiode4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit, eight share 1 uA
+xpdiode5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit, eight share 1 uA
+xpdiode6 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit, eight share 1 uA
+xpdiode7 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit, eight share 1 uA
+xpdiode8 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit, eight share 1 uA
 
 * input capacitors
-* A step on either plate reaches the preamplifier input in the ratio C/(C + Cp),
-* where Cp is the capacitance of that input to fixed nodes. Each input therefore
-* carries its own Cp equal to Cs, and Cr is 1.6 % larger than Cs, so the reference
-* step arrives 0.8 % larger and centres the search. Without Cp the ratio of Cr to
-* Cs had no effect. Lengths count with the kit's 0.15 um edge allowance.
-xcs sig_in sig sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ smallest plate allowed, for the ratio match
-xcr ref_in ref_plate sky130_fd_pr__cap_mim_m3_1 w=10 l=10.16 $ cs plus twice half the mid-range gain step, halved by cp
-xcps sig_in vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ cp of the signal input, equal to cs
-xcpr ref_in vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ cp of the reference input, matched to the signal side
+* Each plate drives its floating input directly, so a step arrives whole and the
+* plates' own mismatch is weighted only by the input's small parasitic share. The
+* signal input carries 4.3 fF more to vss than the reference input, 0.8 % of the
+* input capacitance, so the reference step arrives that much larger and centres
+* the search. Plate sizes count the kit's 0.15 um edge allowance.
+xcs sig_in sig sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.52 pF, keeps switch injection and leakage small against the step
+xcr ref_in ref_plate sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched to xcs
+xcxs sig_in vss sky130_fd_pr__cap_mim_m3_1 w=2 l=3 $ 13.5 fF, centring
+xcxr ref_in vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9.2 fF, the part of xcxs matched on the reference side
 csig_in sig_in vss 2f $ wire estimate
 cref_in ref_in vss 2f $ wire estimate
+csig_bottom sig vss 8f $ bottom plate of xcs
+cref_bottom ref_plate vss 8f $ bottom plate of xcr
 
 * reference plate switches
 * The reference plate carries its own 0.5 pF, so that the injection of its switch
@@ -23,20 +38,28 @@ xthp ref_plate azc_db vth vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xtln ref_plate cmp vtl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the vth switch
 xtlp ref_plate cmpb vtl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the vth switch
 
-* auto-zero shorts
-* The pmos halves are 0.5 um long. While the reference step drives the preamplifier
-* output near vdd, a minimum-length pmos leaks about 1 nA at ff_hot into the floating
-* input, which moved the decision by 0.8 %.
-xazsn sig_in azc_e pre_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, still conducts at 0.9 V on 1.62 V, keeps the loop fast at ss_cold
-xazsp sig_in azc_eb pre_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the high output level at ff_hot, long for low leakage
-xazrn ref_in azc_e pre_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to the signal side
-xazrp ref_in azc_eb pre_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the signal side
+* first stage
+* It releases on the early phase, ahead of the second stage, so that the second
+* stage holds whatever the first stage's release leaves at its output.
+xpre1 sig_in ref_in out1p out1m fb1p fb1m azc_e azc_eb ib vbp vdd vss preamp
+cout1p out1p vss 7f $ wire and bottom plate estimate
+cout1m out1m vss 7f $ wire and bottom plate estimate
 
-* preamplifier and latch
-xpre sig_in ref_in pre_p pre_m ib vdd vss preamp
-cpre_p pre_p vss 2f $ wire estimate
-cpre_m pre_m vss 2f $ wire estimate
-xsa pre_p pre_m clk sa_p sa_m vdd vss strongarm
+* coupling to the second stage
+xccp in2p out1p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF against about 30 fF at the second stage input
+xccm in2m out1m sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ matched to xccp
+cin2p in2p vss 2f $ wire estimate
+cin2m in2m vss 2f $ wire estimate
+
+* second stage
+* Its own offset and injection reach the input divided by the first stage's gain,
+* and the latch's by the product of both gains.
+xpre2 in2p in2m out2p out2m fb2p fb2m azc_d azc_db ib vbp vdd vss preamp
+cout2p out2p vss 2f $ wire estimate
+cout2m out2m vss 2f $ wire estimate
+
+* latch
+xsa out2p out2m clk sa_p sa_m vdd vss strongarm
 
 * latch input buffers
 * Each latch output drives two inverters before the set-reset latch. The latch's
@@ -66,4 +89,10 @@ xrp2 qb_latch q_latch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xqn q qb_latch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the controller input and its wire
 xqp q qb_latch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos for equal edges
 
+.ends comparator_core
+
+.subckt comparator sig vth vtl azc_e azc_eb azc_d azc_db cmp cmpb clk q ib vdd vss
+* each stage's auto-zero short returns to its own outputs
+xcore sig vth vtl azc_e azc_eb azc_d azc_db cmp cmpb clk q ib
++ out1p out1m out1p out1m out2p out2m out2p out2m vdd vss comparator_core
 .ends comparator
