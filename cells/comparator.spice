@@ -39,8 +39,8 @@ xtln ref_plate cmp vtl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xtlp ref_plate cmpb vtl vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the vth switch
 
 * first stage
-* It releases on the early phase, ahead of the second stage, so that the second
-* stage holds whatever the first stage's release leaves at its output.
+* It releases on the early phase, a few nanoseconds ahead of the second stage and
+* the reference step. Its switch injection lands on about 0.55 pF of input.
 xpre1 sig_in ref_in out1p out1m fb1p fb1m azc_e azc_eb ib vbp vdd vss preamp
 cout1p out1p vss 7f $ wire and bottom plate estimate
 cout1m out1m vss 7f $ wire and bottom plate estimate
@@ -52,8 +52,10 @@ cin2p in2p vss 2f $ wire estimate
 cin2m in2m vss 2f $ wire estimate
 
 * second stage
-* Its own offset and injection reach the input divided by the first stage's gain,
-* and the latch's by the product of both gains.
+* It stores the first stage's output in auto-zero, so the residual that the first
+* stage's own auto-zero leaves (its offset divided by one plus its gain) cancels.
+* Its own residual and injection reach the input divided by the first stage's
+* gain, and the latch's offset by the product of both gains.
 xpre2 in2p in2m out2p out2m fb2p fb2m azc_d azc_db ib vbp vdd vss preamp
 cout2p out2p vss 2f $ wire estimate
 cout2m out2m vss 2f $ wire estimate

@@ -12,7 +12,7 @@ xinm outp inm tail tail sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 p
 
 * loads
 * Seven sources of 0.125 uA take 0.875 uA of each side's 1 uA, so the diode that
-* sets the output level carries 0.125 uA and the gain is about 8.
+* sets the output level carries 0.125 uA and the gain is about 9.
 xsrcm1 outm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit as in the bias diode
 xsrcm2 outm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit as in the bias diode
 xsrcm3 outm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos unit as in the bias diode
