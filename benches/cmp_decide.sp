@@ -142,11 +142,13 @@ if $low = -0.12 | $high = 0.12
   end
 end
 
-* flip point by bisection down to 0.01 % of the step
+* flip point by bisection
 * Each run keeps the latch's output difference at the moment its common level
-* falls through half the supply. Within 0.01 % of the flip point the latch is
-* still linear there, so the last two runs are interpolated to its zero, which
-* keeps the figure continuous for the sigma of a mismatch run.
+* falls through half the supply. Near the flip point the latch is still linear
+* there, so the last two runs are interpolated to its zero, which keeps the
+* figure continuous for the sigma of a mismatch run. Where the set-reset side
+* decides against that early difference, the zero falls outside the bracket,
+* and the bisection goes on to 0.0001 % instead.
 set e_last = 0
 set split_last = 0
 set e_before = 1
@@ -157,8 +159,8 @@ if $low_decision = 0 | $high_decision = 1
   let failures = $failures + 1
   set failures = "$&failures"
 else
-  let width = $high - $low
-  while width gt 1e-4
+  let keep_going = 1
+  while keep_going
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam estep = $middle
@@ -192,18 +194,21 @@ else
       set high = $middle
     end
     let width = $high - $low
+    let usable = 0
+    let slope = ($split_last - $split_before)/($e_last - $e_before)
+    if slope lt 0
+      let zero = $e_last - $split_last/slope
+      if abs(zero - ($low + $high)/2) lt width
+        let usable = 1
+      end
+    end
+    let keep_going = (width gt 1e-4) | ((usable eq 0) & (width gt 1e-6))
   end
   let flip = 50*($low + $high)
-  let slope = ($split_last - $split_before)/($e_last - $e_before)
-  if slope lt 0
-    let zero = $e_last - $split_last/slope
-    if abs(zero - ($low + $high)/2) lt ($high - $low)
-      let flip = 100*zero
-    else
-      echo "note: latch split zero outside the bracket, flip point taken at its middle"
-    end
+  if usable
+    let flip = 100*zero
   else
-    echo "note: latch split not usable, flip point taken at the middle of the bracket"
+    echo "note: latch split zero outside the bracket, flip point taken at its middle"
   end
   set flip_pct = "$&flip"
 end
