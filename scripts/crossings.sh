@@ -42,15 +42,17 @@ run() {
         samples=0
         [ "$bench" = offset ] && samples=2
         echo "== $label $bench"
-        signoff sim "$out/crossings.toml" "$bench" --samples "$samples" -j "${JOBS:-8}" \
+        signoff sim "$out/crossings.toml" "$bench" --samples "$samples" -j "${JOBS:-1}" \
             --out "$out/$label.$bench" "$@" 2>&1 | grep -E "^(row|$bench )" || echo "$label $bench: no output"
     done
 }
 
-{
-    run ss_1v62_70c --corner ss_cold --at vdd=1.62 --at temp=70
-    run ff_1v62_70c --corner ff_hot --at vdd=1.62
-    run ff_1v98_0c --corner ff_hot --at temp=0
-    run ss_low_rc --corner ss_low_rc
-    run ff_high_rc --corner ff_high_rc
-} | tee "$out/summary.txt"
+# the crossings run side by side, one core each
+run ss_1v62_70c --corner ss_cold --at vdd=1.62 --at temp=70 > "$out/ss_1v62_70c.txt" &
+run ff_1v62_70c --corner ff_hot --at vdd=1.62 > "$out/ff_1v62_70c.txt" &
+run ff_1v98_0c --corner ff_hot --at temp=0 > "$out/ff_1v98_0c.txt" &
+run ss_low_rc --corner ss_low_rc > "$out/ss_low_rc.txt" &
+run ff_high_rc --corner ff_high_rc > "$out/ff_high_rc.txt" &
+wait
+cat "$out"/ss_1v62_70c.txt "$out"/ff_1v62_70c.txt "$out"/ff_1v98_0c.txt \
+    "$out"/ss_low_rc.txt "$out"/ff_high_rc.txt > "$out/summary.txt"
