@@ -217,14 +217,25 @@ Figures below are from the schematic unless the extracted stage is named.
        behind two halving dividers. Two of eight mismatch trims fell outside
        97 to 103 mV/decade.
      - high
-     - COMPARATOR_FIX
+     - Two auto-zeroed preamplifier stages of gain about 9 sit ahead of a
+       larger latch (input pair 8/1, cross-coupled pairs 2/0.3). The second
+       stage stores the first stage's output, so the first stage's residual
+       cancels and the latch's offset is divided by both gains. The flip
+       point's sigma is 0.130 % (30 samples, tt), from 0.522 % to 0.973 %,
+       and the 30 mismatch trims read 99.23 to 100.76 mV/decade.
      - cmp_decide with 30 samples (row flip_sigma); trim with 30 samples
        (row trim_mismatch); cmp_loop at every corner
    * - V3
      - The four 10 um centring plates carried 0.28 % sigma each, so the
        ratio that centres the search moved by 0.84 % at three sigma.
      - high
-     - CENTRING_FIX
+     - The 16 um signal and reference plates drive their floating inputs
+       directly, so a step arrives whole and the plates count only through
+       the input's small parasitic share. The signal input carries 4.3 fF
+       more to vss than the reference input, 0.8 % of the input
+       capacitance. Note that the kit's models draw MIM mismatch as 0.47 %
+       over the square root of the area in um2, well below the 2.8 % the
+       finding assumed, so its 0.84 % was itself high.
      - cmp_decide with 30 samples (row flip_sigma) and without mismatch at
        every corner (row search_centring)
    * - V4
@@ -262,3 +273,76 @@ Figures below are from the schematic unless the extracted stage is named.
        sixteen gates and prints the same figures (2.845 ns at tt and
        2.261 ns at ff_hot, as before).
      - phases bench (gap_min_ns) at every corner
+
+Review of the second changed plan
+---------------------------------
+
+The pixel loop, the noise model of a trim decision, the comparator and the
+drawn stage changed the plan again. A reviewer who saw only the
+specification and the changed plan worked cases through them by hand and
+with small ngspice decks of its own, on sizes that it had to assume where the
+plan gave none. Its findings follow, with what the runs of this commit show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - The trim sets the 1 nA to 10 nA step, while the best-fit slope from
+       10 pA to 100 nA is about 1 % lower, because the local slope grows
+       with the current. Read as the fitted slope, a trimmed column could
+       fall 3.1 % to 3.6 % low.
+     - low
+     - None. The slope row reads the trimmed step between the bench
+       photocurrents of the trim, 1 nA and 10 nA, in the verification read,
+       and the linearity row bounds the deviation from the fitted line
+       separately. The first review measured the two slopes within 0.8 % of
+       each other.
+     - trim bench (slope_mv_dec); lin bench (dev_dec)
+   * - D2
+     - The centring is divided by the whole input node, about 0.71 %, not
+       0.8 %, and the search's error at word 0 reaches the centring less one
+       whole step of 1.79 %, about -1.0 %, which the linear budget of
+       exactly 3 % does not hold.
+     - medium
+     - The centring was set in simulation with the real input node, and the
+       flip point reads 0.787 % at tt, 0.829 % at ss_cold and 0.737 % at
+       ff_hot. No corner trims near word 0 (words 12 to 23 at 27 C), and
+       the 30 mismatch trims lie within 0.8 % of 100 mV/decade. The
+       quantisation bound at word 0 is taken as stated.
+     - cmp_decide bench (row search_centring); trim with 30 samples (row
+       trim_mismatch)
+   * - D3
+     - The second preamplifier stage releases a few nanoseconds after the
+       first, while the first stage's output settles its release injection
+       with a time constant of 80 ns or more, so about 50 uV sigma of that
+       injection is not stored.
+     - low
+     - None in this cut. The mismatch samples draw the switches' mismatch
+       too, and the flip point's sigma is 0.130 % against 0.23 %. A release
+       of the second stage one clock after the first would remove the term.
+     - cmp_decide with 30 samples (row flip_sigma)
+   * - D4
+     - Every pixel of an array carries its own 2 uA amplifier, so a column of
+       256 pixels draws about 0.92 mW in pixel amplifiers where 0.5 uA drew
+       0.23 mW, and vbp_pix drives 1024 load units a column.
+     - low
+     - None. The macro holds one active pixel and 255 idle pixels as loads,
+       as the specification asks, and its power row is met (about 75 uW at
+       tt). The cost to an array is stated in the README, and a bias bench
+       with an array's load on vbp_pix is left to the array.
+     - power bench
+   * - D5
+     - Cf of 47 units cannot be placed in pairs mirrored about the centre
+       when bit 0 takes the centre site.
+     - low
+     - The drawn array meets Cf's odd unit with three units whose offsets
+       from the centre sum to zero, so every capacitor's centroid is the
+       array centre.
+     - layout/azstage.tcl; LVS of the drawn stage and the gain row on its
+       extraction
