@@ -312,8 +312,8 @@ plan gave none. Its findings follow, with what the runs of this commit show.
      - medium
      - The centring was set in simulation with the real input node, and the
        flip point reads 0.787 % at tt, 0.829 % at ss_cold and 0.737 % at
-       ff_hot. No corner trims near word 0 (words 12 to 23 at 27 C), and
-       the 30 mismatch trims lie within 0.8 % of 100 mV/decade. The
+       ff_hot. The trims at 27 C end at words 12 to 15 and the corner trims
+       at words 4 to 23, and the 30 mismatch trims lie within 0.8 % of 100 mV/decade. The
        quantisation bound at word 0 is taken as stated.
      - cmp_decide bench (row search_centring); trim with 30 samples (row
        trim_mismatch)
