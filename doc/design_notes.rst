@@ -13,6 +13,13 @@ The first whole-column trim run (``signoff sim signoff/logread.toml trim
 transient) took about 53 s of CPU on one thread, against the 3 minutes that
 the plan allowed. It trimmed to word 12 and read 99.1 mV/decade. With the comparator centred (Search not centred, below), the same run ends at word 13 and reads 100.6 mV/decade.
 
+With the larger pixel loop and the two-stage comparator the same run takes
+about 106 s of CPU (helper run at tt, one thread). In production trim_ctrl
+decides each bit by a majority of nine acquisitions, so a trim is five bits
+of nine acquisitions and one verification read, 46 acquisitions of about
+34 us, or about 1.6 ms for each column. The transistor runs use one
+acquisition a bit, because ngspice's devices are silent in transient.
+
 Pixel and column
 ----------------
 
@@ -163,6 +170,42 @@ Search not centred
   is the input's capacitance to fixed nodes, and Cp was only a few fF, so the
   ratio of Cr to Cs had almost no effect. Each input now carries a matched
   Cp equal to Cs, and Cr is 1.6 % larger than Cs.
+
+Comparator offset under mismatch
+  With one auto-zeroed preamplifier of gain 8 behind Cp = Cs dividers, the
+  flip point had a sigma of 2.05 % in 30 mismatch samples at tt, because the
+  latch's offset is never stored, the dividers halved the step, and a single
+  stage keeps its offset divided by one plus its gain. Two auto-zeroed stages
+  of gain about 9 now sit ahead of a latch with an 8/1 input pair and 2/0.3
+  cross-coupled pairs, and the second stage stores the first stage's output.
+  The sigma is 0.130 % (cmp_decide, 30 samples, tt).
+
+Centring plates
+  With the signal halved by matched Cp plates, every plate's mismatch entered
+  the centring ratio. Each 16 um plate now drives its floating input directly,
+  so a step arrives whole and the plates count only through the input's small
+  parasitic share. The signal input carries 4.3 fF more to vss than the
+  reference input (2 by 3 um against 2 by 2 um), 0.8 % of the input
+  capacitance. Note that the kit's models draw MIM mismatch as 0.47 % over the
+  square root of the area in um2, not 2.8 %.
+
+Preamplifier recovery in cmp_decide
+  With 2 uA tails, the first stage needs about 1 us to recover from the
+  saturation that the reference step causes. A strobe 300 ns after the signal
+  found 3.8 mV still at its output and read the flip point at 1.56 %. The bench
+  now strobes 2 us after the signal (the controller allows 10 us) and reads
+  0.787 %.
+
+Decision against the latch's early split
+  The latch's output difference when its common level falls through half the
+  supply gives a continuous flip point, but in 9 of 30 samples the set-reset
+  side decided against a split of up to 11 mV. There the search bisects on to
+  0.0001 % of the step, so each sample still prints its own value.
+
+Mismatch draws that follow the deck text
+  A deck cut down by hand from a signoff sample run draws other mismatch values
+  than the run itself, because signoff appends parameters after the control
+  block. Samples are compared only through signoff sim.
 
 d_cosim port order
   With the node lists of d_cosim written LSB first, trim_ctrl took its clock
