@@ -90,8 +90,10 @@ ccmp_out cmp_out 0 5f
 * switch would drop volts across more, and its pole near 40 Hz lies far below
 * the 90 kHz that the decision's delay passes.
 rhold_sn xstage.sn out 1e10 noisy=0
-rhold_sig xcmp.sig_in xcmp.pre_m 1e12 noisy=0
-rhold_ref xcmp.ref_in xcmp.pre_p 1e12 noisy=0
+rhold_sig xcmp.xcore.sig_in xcmp.out1m 1e12 noisy=0
+rhold_ref xcmp.xcore.ref_in xcmp.out1p 1e12 noisy=0
+rhold_second_p xcmp.xcore.in2p xcmp.out2m 1e12 noisy=0
+rhold_second_m xcmp.xcore.in2m xcmp.out2p 1e12 noisy=0
 
 .control
 set num_threads=1
@@ -135,9 +137,12 @@ setplot previous
 set release_plot = "$curplot"
 
 * comparator inputs at its release
-noise v(xcmp.sig_in, xcmp.ref_in) iph dec 50 1 1g
+noise v(xcmp.xcore.sig_in, xcmp.xcore.ref_in) iph dec 50 1 1g
 let sampled = onoise_total
 set comparator_sample = "$&sampled"
+noise v(xcmp.xcore.in2p, xcmp.xcore.in2m) iph dec 50 1 1g
+let sampled = onoise_total
+set second_sample = "$&sampled"
 
 * gains at the strobe
 alterparam comparator_az = 0
@@ -147,17 +152,20 @@ ac dec 50 1 1g
 set ac_plot = "$curplot"
 let column_level = mag(v(col))
 let output_level = mag(v(out))
-let input_level = mag(v(xcmp.sig_in) - v(xcmp.ref_in))
-let preamp_level = mag(v(xcmp.pre_p) - v(xcmp.pre_m))
+let input_level = mag(v(xcmp.xcore.sig_in) - v(xcmp.xcore.ref_in))
+let first_level = mag(v(xcmp.out1p) - v(xcmp.out1m))
+let preamp_level = mag(v(xcmp.out2p) - v(xcmp.out2m))
 let gain_col = invalid
 let gain_out = invalid
 let gain_input = invalid
 let gain_pre = invalid
+let gain_first = invalid
 meas ac gain_col find column_level at = 10k
 meas ac gain_out find output_level at = 10k
 meas ac gain_input find input_level at = 10k
 meas ac gain_pre find preamp_level at = 10k
-if gain_col le 0 or gain_out le 0 or gain_input le 0 or gain_pre le 0
+meas ac gain_first find first_level at = 10k
+if gain_col le 0 or gain_out le 0 or gain_input le 0 or gain_pre le 0 or gain_first le 0
   echo "trim_noise: a gain measure failed"
   quit 1
 end
@@ -167,9 +175,11 @@ let preamp_gain = gain_pre / gain_input
 set stage_gain = "$&stage_gain"
 set plate_ratio = "$&plate_ratio"
 set preamp_gain = "$&preamp_gain"
+let first_gain = gain_first / gain_input
+set first_gain = "$&first_gain"
 
 * preamplifier output and stage output at the strobe
-noise v(xcmp.pre_p, xcmp.pre_m) iph dec 50 1 1g
+noise v(xcmp.out2p, xcmp.out2m) iph dec 50 1 1g
 setplot previous
 set preamp_plot = "$curplot"
 noise v(out) iph dec 50 1 1g
@@ -199,7 +209,9 @@ let difference_total = integ(difference)
 let pixel_col = sqrt(difference_total[length(difference_total) - 1])
 
 * comparator samples, referred to the column
-let comparator_col = $comparator_sample / ($plate_ratio * $stage_gain)
+* the second stage's sample reaches the input divided by the first stage's gain
+let comparator_input = sqrt($comparator_sample^2 + ($second_sample / $first_gain)^2)
+let comparator_col = comparator_input / ($plate_ratio * $stage_gain)
 let sigma_decision = sqrt(pixel_col^2 + comparator_col^2 + strobe_col^2)
 
 * nine-vote decision
