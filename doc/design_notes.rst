@@ -272,39 +272,95 @@ Loop bench with an extracted stage
 Crossings outside CI
 --------------------
 
-Each of these was run once with ``signoff sim`` on the schematic, at the
-crossings that the ranges allow beyond the three CI corners. Every bench that
-ran held its rows there. The supply and temperature crossings use
-``--at`` on a CI corner. The passives crossings use two corners of a
-configuration that was not committed: ss at 1.62 V and 0 C with low R and C,
-and ff at 1.98 V and 70 C with high R and C.
+``make crossings`` (scripts/crossings.sh) runs every bench of the column's
+configuration once at each crossing that the ranges allow beyond the three CI
+corners, on the schematic with the drawn stage extracted, and writes the rows
+it printed to build/crossings/summary.txt. The supply and temperature
+crossings use ``--at`` on a CI corner. The passives crossings use two more
+corners in a configuration that the script writes under build/: ss at 1.62 V
+and 0 C with low R and C, and ff at 1.98 V and 70 C with high R and C. Benches
+run without mismatch samples, except offset, whose sigma rows take two
+samples, so its figures there show only that the bench runs. Every row held
+at every crossing. The table gives the run of this commit.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - Trim (slope at 27 C, word; slope at the crossing, word)
-     - Other benches run
-   * - ff, 1.62 V, 70 C
-     - 100.52 mV/dec, 13; 99.62 mV/dec, 4
-     - lin, pixel_ac, startup, column, bias, ota_loop, stage_swing, cmp_decide
-       (flip at +0.80 %)
-   * - ss, 1.62 V, 70 C
-     - 100.20 mV/dec, 6
-     - lin, pixel_ac, startup, column, bias, ota_loop, stage_swing, cmp_decide
-       (flip at +0.78 %)
-   * - ff, 1.98 V, 0 C
-     - 100.86 mV/dec, 19
-     - lin, pixel_ac, startup, column, bias, ota_loop, stage_swing, cmp_decide
-       (flip at +0.79 %)
-   * - ss, 1.62 V, 0 C, low R and C
-     - 99.60 mV/dec, 15; 99.67 mV/dec
-     - lin (0.020 decade), gain (largest step 1.786 %)
-   * - ff, 1.98 V, 70 C, high R and C
-     - 100.14 mV/dec, 12; 100.49 mV/dec
-     - lin (0.039 decade), gain (largest step 1.787 %)
+   * - Figure
+     - ss, 1.62 V, 70 C
+     - ff, 1.62 V, 70 C
+     - ff, 1.98 V, 0 C
+     - ss, low R and C
+     - ff, high R and C
+   * - Trim at the crossing (mV/dec, word)
+     - 99.37, 5
+     - 99.91, 12
+     - 99.80, 18
+     - 99.68, 14
+     - 100.48, 12
+   * - Linearity (decade)
+     - 0.028
+     - 0.036
+     - 0.036
+     - 0.015
+     - 0.039
+   * - Bandwidth at 1 nA (kHz); peaking (dB)
+     - 33.1; 0.00
+     - 43.0; 0.00
+     - 54.0; 0.00
+     - 54.2; 0.00
+     - 33.0; 0.00
+   * - Dark start-up (us)
+     - 874
+     - 676
+     - 530
+     - 522
+     - 883
+   * - Column settling (mV)
+     - 0.009
+     - 0.004
+     - 0.004
+     - 0.008
+     - 0.004
+   * - Largest gain step (%)
+     - 1.80
+     - 1.81
+     - 1.81
+     - 1.81
+     - 1.80
+   * - OTA and preamplifier margins (deg)
+     - 69.0; 94.7
+     - 68.1; 98.9
+     - 69.4; 97.7
+     - 67.4; 72.4
+     - 70.7; 101.0
+   * - Power (uW)
+     - 66.8
+     - 68.3
+     - 84.1
+     - 65.2
+     - 87.5
+   * - Read margin above the sink (mV); auto-zero error (mV)
+     - 93.3; 0.36
+     - 89.8; 0.56
+     - 183.0; 0.54
+     - 182.3; 0.40
+     - 93.7; 0.52
+   * - Stage linearity (mV); smallest phase gap (ns)
+     - 0.77; 4.21
+     - 0.63; 3.36
+     - 0.24; 2.00
+     - 0.69; 4.08
+     - 0.38; 2.26
+   * - Flip point (%); trim noise (%)
+     - 0.82; 0.81
+     - 0.76; 0.83
+     - 0.75; 0.90
+     - 0.77; 1.02
+     - 0.79; 0.74
 
-Not run at the crossings: offset, cmp_loop, phases, swing and power, and
-every bench other than trim, lin and gain at the passives crossings. Note that
-the wire capacitors of the schematics are plain capacitors, which do not move
-with the cap corner.
+The first pass of the trim_noise bench at the crossings crashed at two of
+them, because it still held the comparator inputs by the node names of the
+one-stage comparator. The bench was mended and run again at all five, and
+the table gives that run. The bias figures (at most 0.91 % drift and 0.43 %
+sink drop) and the offset bench ran at every crossing too.
