@@ -14,7 +14,7 @@ transient) took about 53 s of CPU on one thread, against the 3 minutes that
 the plan allowed. It trimmed to word 12 and read 99.1 mV/decade. With the comparator centred (Search not centred, below), the same run ends at word 13 and reads 100.6 mV/decade.
 
 With the larger pixel loop and the two-stage comparator the same run takes
-about 106 s of CPU (helper run at tt, one thread). In production trim_ctrl
+about 106 s of CPU (``signoff sim signoff/logread.toml trim --corner tt -j 1``). In production trim_ctrl
 decides each bit by a majority of nine acquisitions, so a trim is five bits
 of nine acquisitions and one verification read, 46 acquisitions of about
 34 us, or about 1.6 ms for each column. The transistor runs use one
