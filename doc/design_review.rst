@@ -221,8 +221,10 @@ Figures below are from the schematic unless the extracted stage is named.
        larger latch (input pair 8/1, cross-coupled pairs 2/0.3). The second
        stage stores the first stage's output, so the first stage's residual
        cancels and the latch's offset is divided by both gains. The flip
-       point's sigma is 0.130 % (30 samples, tt), from 0.522 % to 0.973 %,
-       and the 30 mismatch trims read 99.23 to 100.76 mV/decade.
+       point's sigma is 0.130 % (30 samples, tt), from 0.522 % to 0.973 %.
+       The 30 mismatch trims read 99.48 to 99.83 mV/decade on the
+       extracted stage in the CI run, and 99.23 to 100.76 mV/decade on the
+       schematic stage before it was drawn.
      - cmp_decide with 30 samples (row flip_sigma); trim with 30 samples
        (row trim_mismatch); cmp_loop at every corner
    * - V3
@@ -313,7 +315,7 @@ plan gave none. Its findings follow, with what the runs of this commit show.
      - The centring was set in simulation with the real input node, and the
        flip point reads 0.787 % at tt, 0.829 % at ss_cold and 0.737 % at
        ff_hot. The trims at 27 C end at words 12 to 15 and the corner trims
-       at words 4 to 23, and the 30 mismatch trims lie within 0.8 % of 100 mV/decade. The
+       at words 3 to 23, and the 30 mismatch trims lie within 0.8 % of 100 mV/decade. The
        quantisation bound at word 0 is taken as stated.
      - cmp_decide bench (row search_centring); trim with 30 samples (row
        trim_mismatch)
