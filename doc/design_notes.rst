@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each failure met while the first cut was built is kept here with its cause
-and its fix. Figures are from the schematic, in runs of ``signoff sim`` at
-the corner named.
+Each failure met while the column was built is kept here with its cause
+and its fix. Figures are from runs of ``signoff sim`` at the corner named,
+on the schematic, or with the drawn stage extracted where a note says so.
 
 Simulation time
 ---------------
