@@ -1,6 +1,4 @@
 #!/bin/sh
-# Runs every bench once on the schematic at the crossings that the specification's
-# ranges allow beyond the CI corners. Records go to build/crossings/summary.txt.
 set -eu
 out=build/crossings
 rm -rf "$out"
@@ -56,3 +54,9 @@ run ff_high_rc --corner ff_high_rc > "$out/ff_high_rc.txt" &
 wait
 cat "$out"/ss_1v62_70c.txt "$out"/ff_1v62_70c.txt "$out"/ff_1v98_0c.txt \
     "$out"/ss_low_rc.txt "$out"/ff_high_rc.txt > "$out/summary.txt"
+
+# a row that was missed or not measured, or a bench with no output, fails the record
+if grep -qE "not measured|missed|no output" "$out/summary.txt"; then
+    echo "crossings: some rows were not met, see $out/summary.txt"
+    exit 1
+fi
