@@ -227,8 +227,8 @@ Production trim
 The trim runs at 27 C on the tester, with trim_ctrl clocked at 1 MHz, iref at
 1 uA, vref at 0.75 V, and vth and vtl exactly 100 mV apart (vth 1.0 V and
 vtl 0.9 V in the benches). The tester's light source gives 1 nA while light
-is low and 10 nA while light is high, and must settle within one clock. Its
-ratio sets the result: a ratio 1 % high leaves the trimmed slope 0.43 % low.
+is low and 10 nA while light is high, and must settle within one clock.
+Tolerances are given in the section on tester levels below.
 
 1. Hold rst_n low for at least one clock, then release it synchronously to
    clk, as the chip's reset synchroniser does. Every output is then at its reset level (az and azc high, gain
@@ -249,8 +249,35 @@ ratio sets the result: a ratio 1 % high leaves the trimmed slope 0.43 % low.
    because the verification read repeats the test of its last bit, although
    its slope can still lie within 3 % of the target.
 5. done rises and busy falls. gain[4:0] holds the trimmed word until the
-   next rising edge of start or reset. The system stores it and applies it
-   to the column.
+   next rising edge of start or reset.
+
+The macro stores no word. The system reads gain[4:0] once done has risen
+with range_error low, keeps the five bits of each column in its own
+non-volatile store (fuses or a one-time-programmable row), and drives them
+onto the column's gain[4:0] pins, static, whenever the sensor reads. The
+word takes effect at the next auto-zero, so it must not change while az is
+low.
+
+range_error is raised at both ends of the word:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Trimmed word
+     - Meaning of range_error
+   * - 31
+     - Always raised, because the verification read repeats the test that
+       brought the search there. The part is rejected, although its slope
+       can still lie within 3 % (100.5 mV/decade at a column slope of
+       54.3 mV/decade, from the model).
+   * - 0
+     - Raised when the verification read still finds the amplified step
+       above the reference, so the column's slope is too steep for the
+       smallest gain. A part that trims to word 0 with range_error low
+       holds its slope within the quantisation of word 0.
+   * - 1 to 30
+     - Never raised.
 
 One acquisition takes 34 clocks:
 
@@ -281,6 +308,75 @@ One acquisition takes 34 clocks:
 With VOTES = 9 a trim is 54 acquisitions, 1.84 ms for each column. The
 comparator's flip point sits 0.8 % above the reference step, so that the
 binary search stops within half a gain step of the target.
+
+Tester levels and the trim's error budget
+-----------------------------------------
+
+The slope row allows 3 % after the trim. The comparator, the quantisation
+of the word, the settling of the acquisition and the noise of a nine-vote
+decision take the shares in the second table, so the tester's levels must
+stay within what is left. The trimmed slope follows vth - vtl one to one,
+and a light ratio r gives a step of B log10(r), so a ratio 1 % high leaves
+the trimmed slope 1/ln(10) = 0.43 % low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 40
+
+   * - Tester level
+     - Nominal
+     - Tolerance
+     - Effect on the trimmed slope
+   * - vth - vtl
+     - 100 mV
+     - @TOL_V@
+     - one to one (0.25 mV is 0.25 %)
+   * - light, ratio of the two levels
+     - 10 (1 nA and 10 nA)
+     - @TOL_R@
+     - 0.43 % of slope per % of ratio, opposite in sign
+   * - clk
+     - 1 MHz
+     - +10 %, -0 %
+     - a faster clock shortens the 20 us dark phase, and the pixel's dark
+       residual grows from 0.10 % at 22 us towards the 0.3 % share of
+       settling at 1.15 MHz (the model's TAU_1NA of 3.2 us to 3.3 us);
+       runs were made at 1 MHz only
+   * - iref
+     - 1 uA
+     - +-10 %
+     - 99.83 mV/decade at 0.9 uA and 99.59 at 1.1 uA, against 99.71 at
+       1 uA, all at word 12 (trim bench at tt, @IREF_RUN@)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - Share of the 3 %
+     - Worst case
+     - Source
+   * - Quantisation of the word
+     - @Q_SHARE@
+     - the search ends between the flip point less one gain step and the
+       flip point; the step is 1/(56 + word), 1.79 % at word 0 and 1.15 %
+       at word 31, and the flip point's mean is @FLIP_MEAN@ over the corners
+       (cmp_decide, row search_centring)
+   * - Comparator flip point under mismatch
+     - @FLIP_3S@
+     - three sigma of 30 mismatch samples at tt (cmp_decide, row flip_sigma)
+   * - Noise of a nine-vote decision
+     - @NOISE@
+     - three sigma, an estimate from .noise (trim_noise, worst corner)
+   * - Settling of pixel, column and stage
+     - @SETTLE@
+     - the transistors' trimmed read against the DC step times the stage
+       gain (model bench, settling_pct, worst corner)
+   * - Tester levels
+     - @TESTER@
+     - what is left, split as in the first table
+   * - Sum
+     - 3 %
+     -
 
 Real-number model
 -----------------

@@ -329,6 +329,17 @@ Single verification read
   instead run side by side at VOTES = 1 for 2 million cycles of random
   starts, resets and decisions, with equal outputs on every cycle.
 
+Tester tolerances
+-----------------
+
+The trim bench was run at tt with iref at 0.9 uA and at 1.1 uA, from a copy
+of the bench whose reference source takes a parameter
+(``signoff sim signoff/logread.toml trim --corner tt --samples 0 --at
+iref=...``, the auto-zero stage of that commit extracted). Both trimmed to
+word 12, as at 1 uA, and read 99.83 and 99.59 mV/decade against 99.71. The
+clock's tolerance in the Datasheet is computed from the model's dark time
+constant and was not simulated.
+
 Crossings outside CI
 --------------------
 

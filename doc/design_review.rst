@@ -89,15 +89,17 @@ where margin is lost, and low where only a figure would be reported wrong.
        estimate of kT/(kappa Cm) gave 0.64 % of the step for each decision,
        so 3.8 % at three sigma against 3 %.
      - high
-     - trim_ctrl decides each bit by the majority of VOTES full acquisitions,
-       9 in the product and 1 in transistor runs, which steepens the decision
-       by a factor of 2.46. The noise is now estimated from .noise on the
-       pixel and column. That estimate gives 1.44 % a decision at tt, so
-       1.75 % at three sigma after nine votes, against the budget's 1.1 %
-       margin. It leaves out the stage's closed-loop bandwidth, so it is an
-       upper estimate, and the case stays open.
-     - trim_noise bench (vote9_3sigma_pct, a row of the project's own);
-       trim_ctrl's Icarus bench (majority with 4 and 5 of 9 votes wrong)
+     - trim_ctrl decides each bit and the verification read by the majority
+       of VOTES full acquisitions, 9 in the product and 1 in transistor runs.
+       The noise is estimated from .noise along the whole decision (the
+       column at the comparator's release and at the strobe, both through
+       the amplifying stage, and the comparator's own sampled noise). With
+       the 103 fF Miller capacitor, the 2 uA pixel amplifier and the
+       decoupled bias lines of V4, a nine-vote decision carries at most
+       0.93 % at three sigma (ss_cold) against the 1.1 % share. Closed.
+     - trim_noise bench (vote9_3sigma_pct, a row of the project's own) at
+       every corner; trim_ctrl's Icarus bench (majority with 4 and 5 of 9
+       votes wrong)
 
 Review of the changed plan
 --------------------------
@@ -140,20 +142,22 @@ simulations of this commit show.
        preamplifier inputs, so the search is not centred and quantisation
        reaches one whole step.
      - medium
-     - Fixed. Each preamplifier input carries a matched Cp equal to Cs and
-       Cr is 1.6 % larger than Cs. The flip point is +0.79 % at tt and
-       +0.75 % at ss_cold, and the trim at tt now ends at word 13
-       (100.6 mV/decade) in place of word 12 (99.1). The ratio mismatch of
-       the four plates under mismatch is not yet simulated.
-     - cmp_decide bench (cmp_flip_pct); trim bench (code)
+     - Fixed, and since redesigned under V3. The signal and reference plates
+       drive their floating inputs directly and the signal input carries
+       4.3 fF more to vss, so the flip point is +0.787 % at tt, +0.829 % at
+       ss_cold and +0.737 % at ff_hot. The plates' mismatch is drawn in the
+       30 mismatch samples of the flip point, whose sigma is 0.130 %.
+     - cmp_decide bench (rows search_centring and flip_sigma); trim bench
+       (code)
    * - C4
      - Noise: one decision carries at least 0.6 mV, so nine votes still give
        1.5 % to 2 % at three sigma against a budget that assumed 0.9 %, and
        the verification read is one noisy acquisition.
      - medium
-     - Open, as N1, for the noise. The verification read that sets the range
-       flag is now a majority of VOTES acquisitions, as every bit is.
-     - trim_noise bench, listed in signoff/pending
+     - Closed with N1 and V4. The verification read that sets the range
+       flag is a majority of VOTES acquisitions, as every bit is, and a
+       nine-vote decision carries at most 0.93 % at three sigma.
+     - trim_noise bench (row trim_noise) at every corner
    * - C5
      - range_error at the ends of the word: the verification read at word 31
        repeats the test that brought the search there, so it is always
@@ -452,3 +456,168 @@ circuit. Its findings follow, with what the runs of this commit show.
      - Both slopes are the step of out from the rising edge of light to the
        strobe in the last acquisition, for one decade of photocurrent.
      - trim bench; model bench
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was read as netlists, layout and model, and rerun
+outside CI: the drawn stage's GDS measured for centroids, neighbours and
+area, the extracted stage against its schematic in gain, loop and an
+absolute read, the model's fit and agreement bench with deliberately wrong
+parameters, the logic bench with a register's reset removed, the flow, and
+corners that no row names. Its findings follow, with the fix and the run of
+this commit that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - L1
+     - An absolute read on the extracted stage at tt, with col held at
+       vref_col and the input plates switched from vref_col to col after
+       auto-zero, moved out by -3.6 mV (about 2.8 mV at the column) against
+       +0.011 mV on the schematic. sn ran 249 um on the outermost met3 trunk,
+       68 um of it beside smp_refb, and carried 126 fF to vss.
+     - high
+     - @L1_FIX@
+     - changeover bench (row changeover, at most 0.3 mV referred to the
+       column) on the extracted stage at every corner
+   * - L2
+     - The drawn stage was 107 um by 279 um, with devices and capacitors on
+       15 % of its area, so it could not sit in a column.
+     - high
+     - @L2_FIX@
+     - azstage.width_um (row stage_width, at most 40 um) in
+       signoff/azstage.toml
+   * - L3
+     - Wiring set the unit weights: the coupling to sn per unit ran from
+       0.895 fF (Cf) to 1.055 fF (bit 0), so the step from word 15 to 16
+       was 1.246 % extracted against 1.409 %, and ip, fp and drv carried
+       241 to 431 fF, 286 fF and 167 fF against 30, 26 and 3 fF estimated.
+     - high
+     - @L3_FIX@
+     - gain bench (row gain_step) on the extracted stage at every corner,
+       in both configurations; column bench (row column_settling)
+   * - L4
+     - The OTA's mirror was drawn AB side by side, its sources ABAB and its
+       cascodes without dummies, and nothing checked placement, since LVS
+       merges parallel units.
+     - medium
+     - @L4_FIX@
+     - centroid bench (row array_centroids) and the planted fault
+       array_units_swapped, which LVS passes and that row catches
+   * - L5
+     - The model's agreement row could hardly fail: its pixel curve was
+       forced through the trim's own points and its settling fitted at the
+       trim's own instant, so a dark term 1000 times too large read 0.05 %.
+     - high
+     - @L5_FIX@
+     - @L5_COVER@
+   * - L6
+     - The crossed gain bits were caught at tt and ff_hot only, because the
+       trimmed word at ss_cold (23) holds both bits.
+     - medium
+     - @L6_FIX@
+     - @L6_COVER@
+   * - L7
+     - The model shipped with placeholder defaults (the column at -0.12 V at
+       10 pA), and its fitted values existed only in a run folder.
+     - medium
+     - @L7_FIX@
+     - @L7_COVER@
+   * - L8
+     - tb/logic.sh exited 0 with 42 failures and 18 unknown outputs, and
+       sampled unknown outputs at about ten instants.
+     - medium
+     - @L8_FIX@
+     - @L8_COVER@
+   * - L9
+     - The datasheet gave no tolerance for what the tester holds, no error
+       budget of the trim, nothing on word 0's range_error or on how the
+       word is stored, and none of the records that a user needs.
+     - low
+     - The datasheet has a tester table with the tolerance that the 3 %
+       row leaves each level, the trim's error budget, range_error at both
+       ends of the word, the storage of the word, and four records with
+       plots (slope from 0 C to 70 C after a 27 C trim, log response, gain
+       against the word, a trim search).
+     - the Datasheet, sections Production trim and Plots; doc/records
+   * - L10
+     - CI took 182 CPU-minutes, 101 of them in cmp_decide's bisection, so
+       a 2-core machine would need about 100 of the 120 minutes that CI may
+       run.
+     - high
+     - @L10_FIX@
+     - @L10_COVER@
+   * - L11
+     - At ff, 1.98 V, 27 C the comparator's set-reset latch decided against
+       the StrongARM's split in 7 of 11 mismatch samples.
+     - high
+     - Open. The output latch is mended with the drawn comparator, which
+       follows this work.
+     - not yet covered: a flip_sigma row at ff, 1.98 V, 27 C is planned with
+       the drawn comparator
+
+Review of the plan for the drawn column
+---------------------------------------
+
+The section of the architecture on the drawn column was read against the
+specification by a reviewer who had no part in it, with hand estimates from
+the netlists and the kit's values. P4 and P5 concern this work. P1 to P3
+concern parts of the drawn column that follow it and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - A gain word that follows temperature on a fixed step of about 5 K
+       misses 3 % (a word-12 part read at 0 C lands 2.3 % low), and an
+       unsaturated word wraps.
+     - high
+     - Open. The temperature mode is not built yet. The plan carries a
+       table of the law (56 + word) T, a half-step decision kept from the
+       trim, a saturated word with range_error and rows at 0 C and 70 C.
+     - not yet covered; the record of the slope from 0 C to 70 C after a
+       27 C trim (Datasheet, section Plots) shows the drift it must remove
+   * - P2
+     - Drawing the column makes the idle pixels live on vbp_pix and on the
+       rails: 110 to 210 us to bring the bias line up, a kick of about
+       1 mV from each light step, and about 19 mV of rail drop at the far
+       row.
+     - high
+     - Open. The pixel's own bias line, its driver and the sized rails come
+       with the drawn pixel and column.
+     - not yet covered
+   * - P3
+     - A low-power mode on the shared bias line would starve the sink, the
+       OTA and the comparator and cost the pixel loop its margin.
+     - high
+     - Open. The mode is not built yet. The plan switches only the pixels'
+       own line, at about 1 uA.
+     - not yet covered
+   * - P4
+     - Most of the planned model checks compared the fit with itself: the
+       gains at the single-bit words were the fit's inputs, the flip point
+       was copied from the comparator bench, and the planned reads lay on
+       the fitted sweep.
+     - high
+     - @P4_FIX@
+     - @P4_COVER@
+   * - P5
+     - Halving on the latch's split voltage still needs 8 to 10 transients
+       for each of 33 runs, because the split is linear only within a few
+       tenths of a percent of the flip point.
+     - high
+     - @P5_FIX@
+     - @P5_COVER@
