@@ -1,391 +1,409 @@
+# The auto-zero stage as one column 40 um wide, stacked along y: the OTA under its
+# 3 pF at the bottom, the summing-node spine, the capacitor array in its ring of
+# dummy units, the plate buses and the switches at the top.  Devices come from the
+# kit's generators.  Wiring: met1 runs along y (device pins, array tracks), met2
+# across (channel tracks, shields), met3 in trunks at the left edge (never under a
+# MIM but its own plate), met4 carries sn alone, apart from the compensation plates.
 drc off
 load azstage
 
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
+proc g {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
 proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    box values [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     paint $layer
 }
-
-proc at {x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+proc at {x y} { box values [g $x]um [g $y]um [g $x]um [g $y]um }
+proc via {layer x y} {
+    set h [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16} $layer]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
-
-set ports {col vref_col vref drv out g0 g1 g2 g3 g4 az_e az_eb az_d az_db amp ampb smp_col smp_colb smp_ref smp_refb ib vdd vss}
-
-# routing grid
-set pitch 0.6
-set trunk_pitch 0.7
-set trunk_start -2.0
-set device_gap 1.0
-set unit_pitch 5.0
-set line_pitch 9.7
-
-# device rows, bottom to top: {name type w l drain gate source}
-# type n, lvt or p, with the body on vss for n and lvt and on vdd for p
-set rows {}
-
-set row {}
-lappend row {dtl n 2 2 vss vss vss} {mref n 2 2 ib ib vss}
-foreach i {0 1 2} { lappend row [list mtail$i n 2 2 tail ib vss] }
-lappend row {mb1 n 2 2 vbp ib vss}
-foreach i {3 4 5} { lappend row [list mtail$i n 2 2 tail ib vss] }
-lappend row {mb2 n 2 2 vbpc ib vss} {dtr n 2 2 vss vss vss}
-lappend rows $row
-
-# input pair in common centroid, each side as two halves
-lappend rows {
-    {dpl lvt 5 1 vss vss vss} {min1a lvt 5 1 foldl vref tail} {min2a lvt 5 1 foldr sn tail}
-    {min2b lvt 5 1 foldr sn tail} {min1b lvt 5 1 foldl vref tail} {dpr lvt 5 1 vss vss vss}
-}
-
-lappend rows {
-    {dml n 3 1 vss vss vss} {mnml n 3 1 midl mirl vss} {mnmr n 3 1 midr mirl vss} {dmr n 3 1 vss vss vss}
-    {mncl n 6 0.5 mirl vbnc midl} {mncr n 6 0.5 drv vbnc midr} {mnb3 n 0.42 2 vbnc vbnc vss}
-}
-
-lappend rows {
-    {mcasl p 12 0.5 mirl vbpc foldl} {mcasr p 12 0.5 drv vbpc foldr} {mpb2 p 0.42 1.2 vbpc vbpc vdd}
-}
-
-set row {}
-lappend row {dsl p 4 1 vdd vdd vdd} {mpb1 p 4 1 vbp vbp vdd}
-foreach i {0 1 2 3 4 5} {
-    lappend row [list msrcl$i p 4 1 foldl vbp vdd] [list msrcr$i p 4 1 foldr vbp vdd]
-}
-lappend row {mpb3 p 4 1 vbnc vbp vdd} {dsr p 4 1 vdd vdd vdd}
-lappend rows $row
-
-set row {}
-foreach k {0 1 2 3 4} {
-    lappend row [list msip$k p 2 0.15 ip g${k}b p$k] [list msrp$k p 2 0.15 vref g$k p$k]
-    lappend row [list minvp$k p 0.84 0.15 g${k}b g$k vdd]
-}
-lappend row {mfvp p 2 0.15 vref az_db fp} {mfop p 2 0.15 out ampb fp}
-lappend row {micp p 4 0.15 col smp_colb ip} {mirp p 4 0.15 vref_col smp_refb ip}
-lappend rows $row
-
-set row {}
-foreach k {0 1 2 3 4} {
-    lappend row [list msin$k lvt 1 0.15 ip g$k p$k] [list msrn$k lvt 1 0.15 vref g${k}b p$k]
-    lappend row [list minvn$k n 0.42 0.15 g${k}b g$k vss]
-}
-# summing-node switch beside its half-size dummy
-lappend row {msnd lvt 1.5 0.15 sn az_eb sn} {msn lvt 3 0.15 out az_e sn}
-lappend row {mfvn lvt 2 0.15 vref az_d fp} {mfon lvt 2 0.15 out amp fp}
-lappend row {micn lvt 2 0.15 col smp_col ip} {mirn lvt 2 0.15 vref_col smp_ref ip}
-lappend rows $row
-
-# generator geometry of a mos with guard ring, top gate contact and met1 on the ring's left side
-proc mos_shape {type w l} {
-    set bx [expr {$l / 2.0 + 0.715}]
-    if {$type eq "p"} {
-        set by [expr {$w / 2.0 + 0.655}]
-        set gate [expr {2 * $by - 0.655 - 0.18 + 0.435}]
-    } else {
-        set by [expr {$w / 2.0 + 0.63}]
-        set gate [expr {2 * $by - 0.63 - 0.155 + 0.39}]
+# one generated cell for each kind of device, placed by its own origin
+proc kind {model args} {
+    global kinds
+    set key [list $model {*}$args]
+    if {![info exists kinds($key)]} {
+        at 0 0
+        magic::gencell sky130::sky130_fd_pr__$model gen {*}$args
+        set kinds($key) [instance list celldef gen]
+        select cell gen
+        delete
     }
-    return [list $bx $by $gate]
+    return $kinds($key)
 }
+proc place {def x y} { at $x $y; getcell $def child 0 0 }
 
-# pins are {net x y layer}, with y from the base of their row
-# a band is one row of parts with a channel of tracks below it and, for mos rows, one above
-set bands {}
-foreach row $rows {
-    set x 0.0
-    set height 0
-    set below {}
-    set above {}
-    set parts {}
-    foreach dev $row {
-        lassign $dev name type w l drain gate source
-        lassign [mos_shape $type $w $l] bx by gtop
-        set body [expr {$type eq "p" ? "vdd" : "vss"}]
-        set ox [expr {$x + $bx}]
-        set sd [expr {$l / 2.0 + 0.145}]
-        lappend below [list $source [expr {$ox - $sd}] 0.475 m1] [list $drain [expr {$ox + $sd}] 0.475 m1]
-        lappend below [list $body $x 0.025 m1]
-        lappend above [list $gate $ox $gtop m1]
-        lappend parts [list $name $type $w $l $x]
-        set height [expr {max($height, 2 * $by)}]
-        set x [expr {$x + 2 * $bx + $device_gap}]
-    }
-    lappend bands [dict create kind mos parts $parts height $height below $below above $above first 1.0 margin 0.5]
-}
-
-# compensation capacitor, two plates of 27 um; the top plate leaves on met4 below the plate
-set cc_x2 [expr {28.86 + 1.6}]
-lappend bands [dict create kind cc parts [list 0 $cc_x2] height 27.4 above {} first 2.4 margin 0.5 \
-    below [list {drv 2.5 -1.5 m3} {vss 20 0 m3} [list drv [expr {$cc_x2 + 2.5}] -1.5 m3] [list vss [expr {$cc_x2 + 20}] 0 m3]]]
-
-# capacitor array: interior of 13 by 11 units about its centre, in a ring of dummies
-set columns 13
-set lines 11
-set cx [expr {$columns / 2}]
-set cy [expr {$lines / 2}]
-# bit 0 takes the centre, and the odd unit of Cf is met by three units whose offsets sum to zero
-set unit(0,0) p0
-foreach {dx dy} {0 2 1 -1 -1 -1} { set unit($dx,$dy) fp }
-foreach {dx dy} {0 -2 -1 1 1 1} { set unit($dx,$dy) dummy }
-
-# pair every free unit with its mirror about the centre, nearest pairs first
-set pairs {}
-for {set dy -$cy} {$dy <= $cy} {incr dy} {
-    for {set dx -$cx} {$dx <= $cx} {incr dx} {
-        if {[info exists unit($dx,$dy)] || [info exists taken($dx,$dy)]} continue
-        set taken($dx,$dy) 1
-        set taken([expr {-$dx}],[expr {-$dy}]) 1
-        set radius [expr {hypot($dx * $unit_pitch, $dy * $line_pitch)}]
-        lappend pairs [list $radius [expr {abs($dy)}] $dx $dy]
-    }
-}
-set pairs [lsort -real -index 0 [lsort -integer -index 1 [lsort -integer -index 3 [lsort -integer -index 2 $pairs]]]]
-
-# deal the pairs in proportion, so every capacitor reaches every radius; the three outermost are dummies
-set share {ip 28 fp 22 p1 1 p2 2 p3 4 p4 8}
-set dealt 0
-foreach {name count} $share { set given($name) 0; incr dealt $count }
-set i 0
-foreach pair [lrange $pairs 0 end-3] {
-    lassign $pair radius ady dx dy
-    set best ""
-    foreach {name count} $share {
-        set lag [expr {$count * ($i + 1.0) / $dealt - $given($name)}]
-        if {$best eq "" || $lag > $best_lag + 1e-9} { set best $name; set best_lag $lag }
-    }
-    incr given($best)
-    set unit($dx,$dy) $best
-    set unit([expr {-$dx}],[expr {-$dy}]) $best
-    incr i
-}
-foreach pair [lrange $pairs end-2 end] {
-    lassign $pair radius ady dx dy
-    set unit($dx,$dy) dummy
-    set unit([expr {-$dx}],[expr {-$dy}]) dummy
-}
-
-# each interior line of units has its own channel of bottom-plate tracks below it
-# ip and fp lie next to the sn strip below the channel, and vss shields the bits from it
-set plate_nets {p0 p1 p2 p3 p4 vss fp ip}
-set ring_pins [list [list vss [expr {$unit_pitch + 2.9}] 0 m3] [list vss [expr {$columns * $unit_pitch + 2.9}] 0 m3]]
-lappend bands [dict create kind ring height 2.4 above {} first 0.6 margin 2.0 below $ring_pins]
-for {set j 0} {$j < $lines} {incr j} {
-    set below [list [list vss 2.9 0 m3] [list vss [expr {($columns + 1) * $unit_pitch + 2.9}] 0 m3]]
-    for {set i 0} {$i < $columns} {incr i} {
-        set net $unit([expr {$i - $cx}],[expr {$j - $cy}])
-        if {$net eq "dummy"} { set net vss }
-        lappend below [list $net [expr {($i + 1) * $unit_pitch + 2.9}] 0 m3]
-    }
-    lappend bands [dict create kind line index $j height 2.4 above {} below $below first 0.6 margin 2.0 fixed $plate_nets]
-}
-lappend bands [dict create kind ring height 2.4 above {} below $ring_pins first 0.6 margin 2.0 fixed $plate_nets]
-
-# sn takes the track farthest from the parts, so no branch crosses it, with vss beside it
-proc track_order {nets} {
-    set order {}
-    foreach net [lsort -unique $nets] { if {$net ni {sn vss}} { lappend order $net } }
-    foreach net {vss sn} { if {$net in $nets} { lappend order $net } }
-    return $order
-}
-
-# stack the bands and place their tracks
-set y 0.0
-set channel_list {}
-set band_index 0
-foreach band $bands {
-    set nets {}
-    foreach pin [dict get $band below] { lappend nets [lindex $pin 0] }
-    set nets [lsort -unique $nets]
-    if {[dict exists $band fixed]} {
-        set order [dict get $band fixed]
-        set count [llength $order]
-    } else {
-        set order [track_order $nets]
-        set count [llength $order]
-    }
-    # sn keeps 2 um more from the channel beyond it
-    set margin [expr {[dict get $band margin] + ("sn" in $nets ? 2.0 : 0)}]
-    set base [expr {$y + $margin + [dict get $band first] + max($count - 1, 0) * $pitch}]
+# ---------------------------------------------------------------- rows and channels
+# A channel holds met2 tracks 0.6 um apart, its first net lowest; NET.k is a further
+# track of NET with no pin, a shield.  Returns the channel's top.
+proc chan {name region y nets} {
+    global track chans
+    set k 0
     foreach net $nets {
-        set track [expr {$base - [dict get $band first] - [lsearch $order $net] * $pitch}]
-        dict set channel_y "b$band_index" $net $track
+        set track($name,$net) [expr {$y + 0.45 + 0.6 * $k}]
+        incr k
     }
-    if {[llength $nets]} { lappend channel_list b$band_index }
-    set band_base($band_index) $base
-    set band_floor($band_index) [expr {$base - [dict get $band first] - max($count - 1, 0) * $pitch}]
-    set y [expr {$base + [dict get $band height]}]
+    dict set chans $name $region
+    return [expr {$y + 0.3 + 0.6 * $k}]
+}
 
-    set nets {}
-    foreach pin [dict get $band above] { lappend nets [lindex $pin 0] }
-    set nets [track_order $nets]
-    if {[llength $nets]} {
+# A row of devices {model w l nf top strips gates}, left to right from x0 with 0.42 um
+# between diffusions and their lower edges at yb.  A device with top 1 has its gate
+# contacts above its diffusion and sends its source and drain strips down to the channel
+# below; top 0 the reverse.  Fingers of one device share diffusion, strip by strip.
+# The body tap runs along the row on the side named by tap.  Returns the row's top.
+proc row {x0 yb below above tap devices} {
+    global pins
+    set p [string match pfet* [lindex $devices 0 0]]
+    set off [expr {$p ? 0.18 : 0.155}]
+    set poff [expr {$p ? 0.14 : 0.12}]
+    set x $x0
+    set wmax 0
+    foreach dev $devices {
+        lassign $dev model w l nf top strips gates
+        set pitch [expr {$l + 0.29}]
+        set half [expr {$nf * $pitch / 2.0 + 0.145}]
+        set ox [expr {$x + $half}]
+        place [kind $model w $w l $l nf $nf guard 0 topc $top botc [expr {1 - $top}]] \
+            $ox [expr {$yb + $w / 2.0 + ($top ? $off : -$off)}]
         set k 0
-        foreach net $nets {
-            dict set channel_y "a$band_index" $net [expr {$y + 1.0 + $k * $pitch}]
+        foreach net $strips {
+            lappend pins [list [expr {$top ? $below : $above}] $net \
+                [expr {$ox + ($k - $nf / 2.0) * $pitch}] [expr {$yb + $w / 2.0}]]
             incr k
         }
-        lappend channel_list a$band_index
-        set y [expr {$y + 1.0 + ($k - 1) * $pitch + 0.5 + ("sn" in $nets ? 2.0 : 0)}]
+        set k 0
+        foreach net $gates {
+            lappend pins [list [expr {$top ? $above : $below}] $net \
+                [expr {$ox + ($k + 0.5 - $nf / 2.0) * $pitch}] [expr {$top ? $yb + $w + $off + $poff : $yb - $off - $poff}]]
+            incr k
+        }
+        set wmax [expr {max($wmax, $w)}]
+        set x [expr {$x + 2 * $half + 0.42}]
     }
-    set y [expr {$y + 0.5}]
-    incr band_index
-}
-set sn_bus [expr {$band_base([expr {$band_index - 2}]) + 3.3}]
-
-# trunks on met3 at the left, for ports and for nets in more than one channel
-set seen {}
-foreach channel $channel_list {
-    foreach net [dict keys [dict get $channel_y $channel]] { dict lappend seen $net $channel }
-}
-dict lappend seen sn bus
-# sn's trunk is the outermost, with vss as its only neighbour
-set trunk_nets {}
-foreach net [lsort [dict keys $seen]] {
-    if {$net ni {sn vss} && ([llength [dict get $seen $net]] > 1 || $net in $ports)} { lappend trunk_nets $net }
-}
-lappend trunk_nets vss sn
-foreach net $ports { if {![dict exists $seen $net]} { error "port $net is never used" } }
-set k 0
-foreach net $trunk_nets {
-    set trunk_x($net) [expr {$trunk_start - $k * $trunk_pitch}]
-    incr k
-}
-
-# parts
-set band_index 0
-foreach band $bands {
-    set base $band_base($band_index)
-    switch [dict get $band kind] {
-        mos {
-            set left ""
-            foreach part [dict get $band parts] {
-                lassign $part name type w l x
-                at $x $base
-                set device [dict get {n nfet_01v8 lvt nfet_01v8_lvt p pfet_01v8} $type]
-                magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf 1 topc 1 botc 0 viagl 100
-                if {$left eq ""} { set left $x }
-                set right [expr {$x + $l + 1.43}]
-            }
-            # one well for a whole pfet row
-            if {$type eq "p"} {
-                rect nwell [expr {$left - 0.265}] [expr {$base - 0.265}] [expr {$right + 0.265}] [expr {$base + [dict get $band height] + 0.265}]
-            }
-        }
-        cc {
-            foreach x [dict get $band parts] name {xcc1 xcc2} {
-                at $x $base
-                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 27 l 27
-                rect metal4 [expr {$x + 2}] [expr {$base - 1.9}] [expr {$x + 3}] [expr {$base + 1}]
-                rect metal3 [expr {$x + 2.3}] [expr {$base - 1.8}] [expr {$x + 2.7}] [expr {$base - 1.2}]
-                rect via3 [expr {$x + 2.34}] [expr {$base - 1.66}] [expr {$x + 2.66}] [expr {$base - 1.34}]
-            }
-        }
-        ring {
-            # both plates of every ring unit are tied on met4
-            set top [expr {$band_index == [llength $bands] - 1}]
-            for {set i 0} {$i <= $columns + 1} {incr i} {
-                set x [expr {$i * $unit_pitch}]
-                at $x $base
-                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ring[expr {$top ? "t" : "b"}]$i w 2 l 2
-            }
-            rect metal4 0.5 [expr {$base + 0.7}] [expr {($columns + 1) * $unit_pitch + 3.7}] [expr {$base + 1.7}]
-        }
-        line {
-            set j [dict get $band index]
-            foreach i [list 0 [expr {$columns + 1}]] {
-                at [expr {$i * $unit_pitch}] $base
-                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ring${j}_$i w 2 l 2
-                rect metal4 [expr {$i * $unit_pitch + 1.9}] [expr {$base + 0.7}] [expr {$i * $unit_pitch + 3.5}] [expr {$base + 1.7}]
-            }
-            for {set i 0} {$i < $columns} {incr i} {
-                set x [expr {($i + 1) * $unit_pitch}]
-                set net $unit([expr {$i - $cx}],[expr {$j - $cy}])
-                at $x $base
-                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${net}_${j}_$i w 2 l 2
-                # an interior dummy has both plates on vss
-                if {$net eq "dummy"} {
-                    rect metal4 [expr {$x + 1.9}] [expr {$base + 0.7}] [expr {$x + 3.5}] [expr {$base + 1.7}]
-                }
-            }
-            set line_y($j) $base
-        }
+    set yt [expr {$tap eq "below" ? $yb - 1.0 : $yb + $wmax + 1.0}]
+    set x1 [expr {$x0 - 0.9}]
+    set x2 [expr {$x - 0.42}]
+    rect [expr {$p ? "nsd" : "psd"}] $x1 [expr {$yt - 0.25}] $x2 [expr {$yt + 0.25}]
+    rect [expr {$p ? "nsc" : "psc"}] [expr {$x1 + 0.2}] [expr {$yt - 0.085}] [expr {$x2 - 0.2}] [expr {$yt + 0.085}]
+    rect li [expr {$x1 + 0.12}] [expr {$yt - 0.085}] [expr {$x2 - 0.12}] [expr {$yt + 0.085}]
+    rect li [expr {$x1 + 0.1}] [expr {$yt - 0.17}] [expr {$x1 + 0.5}] [expr {$yt + 0.17}]
+    rect metal1 [expr {$x1 + 0.17}] [expr {$yt - 0.16}] [expr {$x1 + 0.43}] [expr {$yt + 0.16}]
+    via mcon [expr {$x1 + 0.3}] $yt
+    lappend pins [list [expr {$tap eq "below" ? $below : $above}] [expr {$p ? "vdd" : "vss"}] [expr {$x1 + 0.3}] $yt]
+    set top [expr {$tap eq "below" ? $yb + $wmax + 0.5 : $yt + 0.45}]
+    if {$p} {
+        rect nwell [expr {$x1 - 0.3}] [expr {min($yt - 0.5, $yb - 0.6)}] [expr {$x2 + 0.3}] [expr {max($yt + 0.5, $yb + $wmax + 0.6)}]
+        set top [expr {$top + 0.2}]
     }
-    incr band_index
+    return $top
 }
 
-# top plates: each unit reaches up to an sn strip above its line, and a spine outside the ring joins the strips
-# no sn wire crosses or runs beside a bottom-plate track but ip's, so every bit sees the same wiring per unit
-set spine [expr {($columns + 1) * $unit_pitch + 4.5}]
-for {set j 0} {$j < $lines} {incr j} {
-    set y $line_y($j)
-    for {set i 1} {$i <= $columns} {incr i} {
-        if {$unit([expr {$i - 1 - $cx}],[expr {$j - $cy}]) eq "dummy"} continue
-        rect metal4 [expr {$i * $unit_pitch + 0.7}] [expr {$y + 1.9}] [expr {$i * $unit_pitch + 1.7}] [expr {$y + 3.0}]
+# ---------------------------------------------------------------- OTA
+# trunks of the OTA at the left, clear of the compensation plates; out, vdd and vref
+# run on up the array's left edge to the switches
+set trunks(ota) {out 0.3 vdd 1.0 vref 1.7 vss 2.4 ib 3.1 tail 3.8 foldl 4.5 foldr 5.2 vbp 5.9 vbpc 6.6 vbnc 7.3 mirl 8.0 drv 8.7}
+set gap 0.8
+set y 0.0
+set y [chan ch0 ota $y {midl vss midr mirl drv vbnc}]
+# NMOS mirror split ABBA with dummies, cascodes with dummies, and the cascode bias diode
+set y [row 12.0 [expr {$y + $gap + 1.3}] ch0 ch35 below {
+    {nfet_01v8 1.5 1 1 1 {vss vss} {vss}}
+    {nfet_01v8 1.5 1 4 1 {midl vss midr vss midl} {mirl mirl mirl mirl}}
+    {nfet_01v8 1.5 1 1 1 {vss vss} {vss}}
+    {nfet_01v8 3 0.5 1 1 {vss vss} {vss}}
+    {nfet_01v8 3 0.5 2 1 {mirl midl mirl} {vbnc vbnc}}
+    {nfet_01v8 3 0.5 2 1 {drv midr drv} {vbnc vbnc}}
+    {nfet_01v8 3 0.5 1 1 {vss vss} {vss}}
+    {nfet_01v8 0.42 2 1 1 {vbnc vss} {vbnc}}
+}]
+set y [chan ch35 ota [expr {$y + $gap}] {mirl vbnc vss vbpc vdd}]
+# PMOS cascodes with dummies, and their bias diode
+set y [row 12.6 [expr {$y + $gap + 0.6}] ch35 ch54 above {
+    {pfet_01v8 3 0.5 1 0 {vdd vdd} {vdd}}
+    {pfet_01v8 3 0.5 4 0 {mirl foldl mirl foldl mirl} {vbpc vbpc vbpc vbpc}}
+    {pfet_01v8 3 0.5 4 0 {drv foldr drv foldr drv} {vbpc vbpc vbpc vbpc}}
+    {pfet_01v8 3 0.5 1 0 {vdd vdd} {vdd}}
+    {pfet_01v8 0.42 1.2 1 0 {vbpc vdd} {vbpc}}
+}]
+set y [chan ch54 ota [expr {$y + $gap}] {mirl drv vbpc foldl foldr vdd vbp vbnc}]
+# PMOS sources LRRL LRRL LRRL on shared diffusion, their bias devices and dummies
+set y [row 12.0 [expr {$y + $gap + 1.3}] ch54 ch42 below {
+    {pfet_01v8 4 1 1 1 {vdd vdd} {vdd}}
+    {pfet_01v8 4 1 1 1 {vbp vdd} {vbp}}
+    {pfet_01v8 4 1 12 1 {foldl vdd foldr vdd foldl vdd foldr vdd foldl vdd foldr vdd foldl} {vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp}}
+    {pfet_01v8 4 1 1 1 {vdd vbnc} {vbp}}
+    {pfet_01v8 4 1 1 1 {vdd vdd} {vdd}}
+}]
+set y [chan ch42 ota [expr {$y + $gap}] {vdd vbp ib vss tail vbpc}]
+# reference, six tail units in pairs about shared sources, and the bias legs
+set y [row 11.0 [expr {$y + $gap + 1.3}] ch42 ch21 below {
+    {nfet_01v8 2 2 1 1 {vss vss} {vss}}
+    {nfet_01v8 2 2 8 1 {ib vss tail vss tail vss tail vss vbp} {ib ib ib ib ib ib ib ib}}
+    {nfet_01v8 2 2 1 1 {vss vbpc} {ib}}
+    {nfet_01v8 2 2 1 1 {vss vss} {vss}}
+}]
+set y [chan ch21 ota [expr {$y + $gap}] {ib vss az_e az_eb foldl tail foldr}]
+# input pair ABBA about the shared tail, with dummies; the summing-node switch beside its dummy
+set y [row 15.5 [expr {$y + $gap + 1.3}] ch21 chT below {
+    {nfet_01v8_lvt 5 1 1 1 {vss vss} {vss}}
+    {nfet_01v8_lvt 5 1 4 1 {foldl tail foldr tail foldl} {vref sn sn vref}}
+    {nfet_01v8_lvt 5 1 1 1 {vss vss} {vss}}
+    {nfet_01v8_lvt 1.5 0.15 1 0 {sn sn} {az_eb}}
+    {nfet_01v8_lvt 3 0.15 1 0 {sn out} {az_e}}
+}]
+# the summing node's track between shields, clear of the compensation plates below
+set chT [expr {max($y + $gap, 55.3)}]
+set y [chan chT ota $chT {vss out vss.1 sn vss.2 vref}]
+
+# compensation, two plates of 27 um over the OTA, bottom plates on vss, top plates drv
+set cx 25.47
+set ccy {13.7 42.3}
+set cc [kind cap_mim_m3_1 w 27 l 27]
+foreach cy $ccy { place $cc $cx $cy }
+rect metal4 15.0 [expr {[lindex $ccy 0] + 13.0}] 20.0 [expr {[lindex $ccy 1] - 13.0}]
+rect metal4 8.45 [expr {[lindex $ccy 0] - 1.0}] 12.0 [expr {[lindex $ccy 0] + 1.0}]
+rect metal3 8.5 [expr {[lindex $ccy 0] - 0.3}] 8.9 [expr {[lindex $ccy 0] + 0.3}]
+via via3 8.7 [lindex $ccy 0]
+set drv_y [lindex $ccy 0]
+
+# ---------------------------------------------------------------- capacitor array
+# 5 by 29 active places at a 5 um by 3.6 um pitch in a ring of dummy units, place (c, r)
+# about the centre.  Bit 0 takes the centre, the odd unit of Cf is met by three units
+# whose offsets sum to zero (and three dummies opposite), and every other unit is one
+# of a pair mirrored through the centre, so every capacitor's centroid is the centre.
+set unit(0,0) p0
+foreach {c r} {0 2 1 -1 -1 -1} { set unit($c,$r) fp }
+foreach {c r} {0 -2 1 1 -1 1 1 14 -1 14 2 14 -2 14 1 -14 -1 -14 2 -14 -2 -14} { set unit($c,$r) dummy }
+# the bits keep to the middle columns, so a column carries at most six tracks;
+# pairs are dealt nearest the centre first, each net in proportion to its count
+foreach {c share} {0 {p1 1 p2 2 fp 4 ip 6} 1 {p3 4 p4 8 fp 6 ip 7} 2 {fp 12 ip 15}} {
+    set free {}
+    for {set r -14} {$r <= 14} {incr r} {
+        if {($c == 0 && $r <= 0) || [info exists unit($c,$r)]} continue
+        lappend free [list [expr {abs($r)}] $r]
     }
-    set left [expr {$j == $lines - 1 ? $trunk_x(sn) - 0.5 : 4.0}]
-    rect metal4 $left [expr {$y + 2.8}] [expr {$spine + 0.7}] [expr {$y + 3.8}]
-}
-rect metal4 $spine [expr {$line_y(0) + 2.8}] [expr {$spine + 0.7}] [expr {$line_y([expr {$lines - 1}]) + 3.8}]
-rect via3 [expr {$trunk_x(sn) - 0.16}] [expr {$sn_bus - 0.16}] [expr {$trunk_x(sn) + 0.16}] [expr {$sn_bus + 0.16}]
-
-# branches and stubs to their tracks
-set band_index 0
-foreach band $bands {
-    set base $band_base($band_index)
-    foreach side {below above} channel [list b$band_index a$band_index] {
-        foreach pin [dict get $band $side] {
-            lassign $pin net x y layer
-            set y [expr {$base + $y}]
-            set track [dict get $channel_y $channel $net]
-            lappend extent($channel,$net) $x
-            if {$layer eq "m1"} {
-                set half [expr {$side eq "below" ? 0.115 : 0.13}]
-                if {$side eq "below"} {
-                    rect metal1 [expr {$x - $half}] [expr {$track - 0.16}] [expr {$x + $half}] [expr {$y + 0.1}]
-                } else {
-                    rect metal1 [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$track + 0.16}]
-                }
-                rect metal1 [expr {$x - 0.13}] [expr {$track - 0.16}] [expr {$x + 0.13}] [expr {$track + 0.16}]
-                rect via1 [expr {$x - 0.13}] [expr {$track - 0.13}] [expr {$x + 0.13}] [expr {$track + 0.13}]
-            } else {
-                # every unit's stub runs the whole channel, so that each unit sees the same wiring
-                set bottom [expr {[dict exists $band fixed] ? $band_floor($band_index) : $track}]
-                rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.1}]
-                rect via2 [expr {$x - 0.14}] [expr {$track - 0.14}] [expr {$x + 0.14}] [expr {$track + 0.14}]
-            }
+    set total 0
+    foreach {name count} $share { set given($name) 0; incr total $count }
+    if {$total != [llength $free]} { error "column $c: $total units for [llength $free] places" }
+    set i 0
+    foreach place [lsort -integer -index 0 [lsort -integer -index 1 $free]] {
+        set r [lindex $place 1]
+        set best ""
+        foreach {name count} $share {
+            set lag [expr {$count * ($i + 1.0) / $total - $given($name)}]
+            if {$best eq "" || $lag > $best_lag + 1e-9} { set best $name; set best_lag $lag }
         }
-    }
-    incr band_index
-}
-
-# tracks on met2, and their vias to the trunks
-foreach channel $channel_list {
-    dict for {net track} [dict get $channel_y $channel] {
-        set xs $extent($channel,$net)
-        set low [tcl::mathfunc::min {*}$xs]
-        set high [tcl::mathfunc::max {*}$xs]
-        if {[info exists trunk_x($net)]} {
-            set low $trunk_x($net)
-            rect via2 [expr {$low - 0.14}] [expr {$track - 0.14}] [expr {$low + 0.14}] [expr {$track + 0.14}]
-            lappend trunk_span($net) $track
-        }
-        rect metal2 [expr {$low - 0.3}] [expr {$track - 0.15}] [expr {$high + 0.3}] [expr {$track + 0.15}]
+        incr given($best)
+        set unit($c,$r) $best
+        set unit([expr {-$c}],[expr {-$r}]) $best
+        incr i
     }
 }
-lappend trunk_span(sn) $sn_bus
 
-foreach net $trunk_nets {
-    set x $trunk_x($net)
-    set low [tcl::mathfunc::min {*}$trunk_span($net)]
-    set high [tcl::mathfunc::max {*}$trunk_span($net)]
-    rect metal3 [expr {$x - 0.2}] [expr {$low - 0.3}] [expr {$x + 0.2}] [expr {$high + 0.3}]
-    if {$net in $ports} {
-        at $x [expr {$high + 0.22}]
+set px 5.0
+set py 3.6
+# the bottom ring row's centre, above the spine and its shield
+set ay [expr {$y + 3.3}]
+set top_j 30
+proc ux {i} { expr {5.0 + 5.0 * $i} }
+proc uy {j} { global ay py; expr {$ay + $py * $j} }
+
+# each active column's tracks under its units: fp, vss between, ip, then the bits
+set bus [expr {[uy $top_j] + 2.3}]
+set ytop [chan bus switch $bus {fp vss ip p0 p1 p2 p3 p4}]
+for {set c -2} {$c <= 2} {incr c} {
+    set nets {}
+    for {set r -14} {$r <= 14} {incr r} {
+        if {$unit($c,$r) ne "dummy"} { lappend nets $unit($c,$r) }
+    }
+    set k 0
+    set off($c,fp) -1.65
+    set off($c,vss) -1.1
+    set off($c,ip) -0.55
+    foreach net [lsort -unique $nets] {
+        if {$net ni {fp ip}} { set off($c,$net) [expr {0.55 * $k}]; incr k }
+    }
+}
+
+set cap [kind cap_mim_m3_1 w 2 l 2]
+for {set j 0} {$j <= $top_j} {incr j} {
+    for {set i 0} {$i <= 6} {incr i} {
+        set x [ux $i]
+        set y [uy $j]
+        set c [expr {$i - 3}]
+        set r [expr {$j - 15}]
+        set net [expr {$i == 0 || $i == 6 || $j == 0 || $j == $top_j ? "dummy" : $unit($c,$r)}]
+        place $cap $x $y
+        via via2 [expr {$x + 0.85}] $y
+        if {$net eq "dummy"} {
+            # both plates on vss: top plate to the bottom plate's contact, down to the next shield
+            rect metal4 $x [expr {$y - 0.3}] [expr {$x + 1.5}] [expr {$y + 0.3}]
+            set ys [expr {$j == $top_j ? $y - 1.4 : $y + 1.4}]
+            rect metal2 [expr {$x + 0.65}] [expr {min($y - 0.2, $ys)}] [expr {$x + 1.05}] [expr {max($y + 0.2, $ys)}]
+        } else {
+            # bottom plate down to its track, top plate to the sn line at its left
+            set tx [expr {$x + $off($c,$net)}]
+            rect metal2 [expr {min($tx, $x + 0.85) - 0.2}] [expr {$y - 0.2}] [expr {max($tx, $x + 0.85) + 0.2}] [expr {$y + 0.2}]
+            via via1 $tx $y
+            rect metal4 [expr {$x - 2.51}] [expr {$y - 0.4}] [expr {$x - 1.5}] [expr {$y + 0.4}]
+            if {![info exists low($c,$net)]} { set low($c,$net) $y }
+        }
+    }
+    # a vss shield on met2 over the tracks between this line of units and the next
+    if {$j < $top_j} { rect metal2 2.05 [expr {$y + 1.3}] 37.3 [expr {$y + 2.3}] }
+}
+# shield under the spine, and a comb down the left edge joining the shields
+rect metal2 2.05 [expr {$ay - 2.9}] 37.3 [expr {$ay - 1.5}]
+rect metal2 2.05 [expr {$ay - 2.9}] 2.35 [expr {[uy [expr {$top_j - 1}]] + 2.3}]
+rect metal2 2.05 [expr {$ay - 2.9}] 2.75 [expr {$ay - 2.45}]
+via via2 2.4 [expr {$ay - 2.7}]
+lappend extra(ota,vss) [expr {$ay - 2.7}]
+
+# tracks up to the buses; vss down to the spine's shield, tied to every shield it passes
+for {set c -2} {$c <= 2} {incr c} {
+    set x [ux [expr {$c + 3}]]
+    foreach key [array names off $c,*] {
+        set net [lindex [split $key ,] 1]
+        set tx [expr {$x + $off($key)}]
+        set ylow [expr {$net eq "vss" ? $ay - 2.2 : $low($c,$net)}]
+        rect metal1 [expr {$tx - 0.13}] [expr {$ylow - 0.16}] [expr {$tx + 0.13}] [expr {$track(bus,$net) + 0.16}]
+        via via1 $tx $track(bus,$net)
+        lappend ext(bus,$net) $tx
+        if {$net eq "vss"} {
+            for {set j -1} {$j < $top_j} {incr j} { via via1 $tx [expr {$j < 0 ? $ay - 2.2 : [uy $j] + 1.8}] }
+        }
+    }
+}
+
+# sn: a met4 line in every gap of the active columns, so every unit has one at each
+# side, each unit strapped to the line at its left; the spine joins them below the ring
+# and drops to the OTA's sn track beside the input pair
+for {set i 1} {$i <= 6} {incr i} {
+    set xl [expr {[ux $i] - 2.31}]
+    rect metal4 [expr {$xl - 0.2}] [expr {$ay - 2.5}] [expr {$xl + 0.2}] [expr {[uy $top_j] + 1.3}]
+}
+rect metal4 [expr {[ux 1] - 2.51}] [expr {$ay - 2.5}] [expr {[ux 6] - 2.11}] [expr {$ay - 1.9}]
+set xd 20.225
+set ysn $track(chT,sn)
+rect metal4 [expr {$xd - 0.3}] [expr {$ysn}] [expr {$xd + 0.3}] [expr {$ay - 2.2}]
+rect metal3 [expr {$xd - 0.25}] [expr {$ysn - 0.2}] [expr {$xd + 0.25}] [expr {$ysn + 0.75}]
+via via2 $xd $ysn
+via via3 $xd [expr {$ysn + 0.45}]
+lappend ext(chT,sn) $xd
+
+# ---------------------------------------------------------------- switches
+set trunks(switch) {out 0.3 vdd 1.0 vref 1.7 fp 2.4 vss 3.1 ip 3.8 col 4.5 vref_col 5.2 p0 5.9 p1 6.6 p2 7.3 p3 8.0 p4 8.7 g0b 9.4 g1b 10.1 g2b 10.8 g3b 11.5 g4b 12.2}
+set y [chan chA switch [expr {$ytop + $gap}] {fp vss ip vref p0 p1 p2 p3 p4 g0b g1b g2b g3b g4b out col vref_col}]
+set ndev {
+    {nfet_01v8_lvt 2 0.15 1 1 {vref fp} {az_d}}
+    {nfet_01v8_lvt 2 0.15 1 1 {fp out} {amp}}
+    {nfet_01v8_lvt 2 0.15 1 1 {col ip} {smp_col}}
+    {nfet_01v8_lvt 2 0.15 1 1 {ip vref_col} {smp_ref}}
+}
+set pdev {
+    {pfet_01v8 2 0.15 1 0 {vref fp} {az_db}}
+    {pfet_01v8 2 0.15 1 0 {fp out} {ampb}}
+    {pfet_01v8 4 0.15 1 0 {col ip} {smp_colb}}
+    {pfet_01v8 4 0.15 1 0 {ip vref_col} {smp_refb}}
+}
+foreach k {0 1 2 3 4} {
+    lappend ndev [list nfet_01v8_lvt 1 0.15 1 1 [list vref p$k] [list g${k}b]] \
+        [list nfet_01v8_lvt 1 0.15 1 1 [list p$k ip] [list g$k]] [list nfet_01v8 0.42 0.15 1 1 [list vss g${k}b] [list g$k]]
+    lappend pdev [list pfet_01v8 2 0.15 1 0 [list vref p$k] [list g$k]] \
+        [list pfet_01v8 2 0.15 1 0 [list p$k ip] [list g${k}b]] [list pfet_01v8 0.84 0.15 1 0 [list vdd g${k}b] [list g$k]]
+}
+set y [row 13.0 [expr {$y + $gap + 1.3}] chA chG below $ndev]
+set y [chan chG switch [expr {$y + $gap}] {az_d az_db amp ampb smp_col smp_colb smp_ref smp_refb g0 g0b g1 g1b g2 g2b g3 g3b g4 g4b}]
+set y [row 13.6 [expr {$y + $gap + 0.6}] chG chB above $pdev]
+set y [chan chB switch [expr {$y + $gap}] {fp vdd ip vref p0 p1 p2 p3 p4 g0b g1b g2b g3b g4b out col vref_col}]
+
+# ---------------------------------------------------------------- wiring
+# pins reach their tracks on met1; two pins of different nets must not meet on the way
+foreach pin $pins {
+    lassign $pin chan net x ya
+    if {![info exists track($chan,$net)]} { error "$chan has no track for $net" }
+    set ty $track($chan,$net)
+    foreach other $pins {
+        lassign $other ochan onet ox oya
+        if {$ochan ne $chan || $onet eq $net || abs($ox - $x) >= 0.42} continue
+        set oty $track($chan,$onet)
+        if {min(max($ya, $ty), max($oya, $oty)) + 0.46 > max(min($ya, $ty), min($oya, $oty))} {
+            puts "CONFLICT $chan: pins of $net and $onet meet at x $x"
+            set conflict 1
+        }
+    }
+    if {$ty < $ya} {
+        rect metal1 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] $ya
+    } else {
+        rect metal1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] [expr {$ty + 0.16}]
+    }
+    via via1 $x $ty
+    lappend ext($chan,$net) $x
+}
+
+if {[info exists conflict]} { error "pins meet" }
+
+# the OTA's vss tracks under the plates reach the plates' margin at the right
+foreach key [array names track] {
+    lassign [split $key ,] chan net
+    if {[dict get $chans $chan] ne "ota" || [lindex [split $net .] 0] ne "vss"} continue
+    foreach cy $ccy {
+        if {abs($track($key) - $cy) < 13.2} { via via2 39.1 $track($key); lappend ext($key) 39.1 }
+    }
+}
+
+# tracks on met2, joined at their trunk; a shield track spans its channel
+foreach key [array names track] {
+    lassign [split $key ,] chan net
+    set base [lindex [split $net .] 0]
+    set region [dict get $chans $chan]
+    set ty $track($key)
+    if {$base ne $net} {
+        set xs {}
+        foreach other [array names ext $chan,*] { lappend xs {*}$ext($other) }
+    } elseif {[info exists ext($key)]} {
+        set xs $ext($key)
+    } else {
+        error "$chan: track $net has no pin"
+    }
+    if {[dict exists $trunks($region) $base]} {
+        set tx [dict get $trunks($region) $base]
+        lappend xs $tx
+        via via2 $tx $ty
+        lappend extra($region,$base) $ty
+    }
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + 0.15}]
+}
+lappend extra(ota,drv) $drv_y
+
+# trunks on met3; out, vdd and vref run from the OTA to the switches
+foreach region {ota switch} {
+    dict for {net tx} $trunks($region) {
+        if {![info exists extra($region,$net)]} continue
+        set ys $extra($region,$net)
+        if {$net in {out vdd vref}} { lappend ys {*}$extra([expr {$region eq "ota" ? "switch" : "ota"}],$net) }
+        set span($region,$net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        rect metal3 [expr {$tx - 0.2}] [expr {[lindex $span($region,$net) 0] - 0.2}] [expr {$tx + 0.2}] [expr {[lindex $span($region,$net) 1] + 0.2}]
+    }
+}
+
+# ports, labelled on metal in the top cell
+set ports {col vref_col vref drv out g0 g1 g2 g3 g4 az_e az_eb az_d az_db amp ampb smp_col smp_colb smp_ref smp_refb ib vdd vss}
+set n 0
+foreach net $ports {
+    incr n
+    if {[info exists span(switch,$net)]} {
+        at [dict get $trunks(switch) $net] [lindex $span(switch,$net) 1]
         label $net center metal3
-        port make [expr {[lsearch $ports $net] + 1}]
+    } elseif {[info exists span(ota,$net)]} {
+        at [dict get $trunks(ota) $net] [lindex $span(ota,$net) 0]
+        label $net center metal3
+    } else {
+        set chan [expr {$net in {az_e az_eb} ? "ch21" : "chG"}]
+        at [expr {[tcl::mathfunc::min {*}$ext($chan,$net)] - 0.2}] $track($chan,$net)
+        label $net center metal2
     }
+    port make $n
 }
 
 select top cell
