@@ -387,6 +387,14 @@ foreach region {ota switch} {
     }
 }
 
+# the array's internal nets, named on their buses for layout/centroids.py
+foreach net {fp ip p0 p1 p2 p3 p4} {
+    at [dict get $trunks(switch) $net] $track(bus,$net)
+    label $net center metal2
+}
+at $xd $ysn
+label sn center metal2
+
 # ports, labelled on metal in the top cell
 set ports {col vref_col vref drv out g0 g1 g2 g3 g4 az_e az_eb az_d az_db amp ampb smp_col smp_colb smp_ref smp_refb ib vdd vss}
 set n 0
