@@ -12,7 +12,10 @@ compared with the centre of the array (the centre of all units, dummies too).
 
 prints one line per capacitor and `offset_max_um = D`, the largest distance of
 any capacitor's centroid from the array's centre.  Exits non-zero when the
-file is missing or unreadable, or holds no array.
+file is missing or unreadable, or holds no array.  Under signoff, the units
+found on each capacitor are checked against the 2 um MIM devices that the
+extracted netlist ($SIGNOFF_NETLIST) holds on the same bottom-plate net, so the
+GDS measured is the circuit simulated.
 """
 
 import os
@@ -131,6 +134,20 @@ def measure(path):
     return centre, result, dummies
 
 
+def netlist_units(path):
+    """Count of 2 um by 2 um MIM devices on each bottom-plate net of an extracted netlist (top plate first)."""
+    counts = defaultdict(int)
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.lower().split()
+            if len(words) >= 4 and words[0].startswith("x") and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+                size = {key: value for key, _, value in (w.partition("=") for w in words[4:])}
+                if float(size.get("w", 0)) == 2 and float(size.get("l", 0)) == 2 and words[1] != words[2]:
+                    # a net inside the array's subcircuit keeps its instance prefix in the flat netlist
+                    counts[words[2].removeprefix("xarray_")] += 1
+    return dict(counts)
+
+
 def main(argv):
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     path = argv[1] if len(argv) > 1 else os.path.join(root, "build", "layout", "azstage.gds")
@@ -147,6 +164,14 @@ def main(argv):
         distance = (dx * dx + dy * dy) ** 0.5
         worst = max(worst, distance)
         print(f"{name}: {count} units, centroid at {dx:+.4f} {dy:+.4f} um from the centre, {distance:.4f} um")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        drawn = {name: count for name, (count, _, _) in groups.items()}
+        extracted = netlist_units(netlist)
+        if drawn != extracted:
+            print(f"centroids: the GDS holds {drawn}, the extracted netlist {extracted}", file=sys.stderr)
+            return 1
+        print(f"the extracted netlist holds the same units on the same nets")
     print(f"units = {sum(n for n, _, _ in groups.values())}")
     print(f"offset_max_um = {worst:.4f}")
     return 0
