@@ -419,4 +419,6 @@ trim_noise bench at tt.
 
 .. image:: azstage.png
 
-The drawn auto-zero stage.
+The drawn auto-zero stage, 39.9 um wide and 223.9 um long: from the bottom,
+the OTA under its two 27 um compensation plates, the summing-node spine, the
+capacitor array in its ring of dummy units, the plate buses and the switches.

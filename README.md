@@ -25,7 +25,7 @@ Every block is a hand-written transistor-level SPICE subcircuit on the SKY130 de
 | ota | cells/ota.spice | folded cascode with an lvt input pair and 3 pF at its output |
 | cap_array | cells/cap_array.spice | 134 units of 2 um by 2 um: C0 of 56, bits of 1 to 16, Cf of 47 |
 | az_switches | cells/az_switches.spice | summing-node, feedback-plate and input-plate switches |
-| azstage | cells/azstage.spice, layout/azstage.tcl | ota, cap_array and az_switches, drawn: the array in a ring of dummy units with every capacitor spread about its centre, the OTA's pair in common centroid |
+| azstage | cells/azstage.spice, layout/azstage.tcl | ota, cap_array and az_switches, drawn as a column 39.9 um wide and 223.9 um long: the OTA under its 3 pF, the sn spine beside the input pair, the array of 5 by 29 units in a ring of dummy units with the bottom-plate tracks beneath and every capacitor's centroid at its centre (measured by layout/centroids.py), the switches on top |
 | buffer | cells/buffer.spice | lvt follower with its body on its source, 10 uA sink |
 | preamp, strongarm, comparator | cells/*.spice | two auto-zeroed preamplifier stages coupled by 0.3 pF, StrongARM latch, set-reset latch, 0.52 pF signal and reference plates with the 0.8 % centring on the signal input |
 | phases | cells/phases.spice | early and non-overlapping phases with complements |
