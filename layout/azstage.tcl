@@ -49,7 +49,8 @@ proc chan {name region y nets} {
 # A row of devices {model w l nf top strips gates}, left to right from x0 with 0.42 um
 # between diffusions and their lower edges at yb.  A device with top 1 has its gate
 # contacts above its diffusion and sends its source and drain strips down to the channel
-# below; top 0 the reverse.  Fingers of one device share diffusion, strip by strip.
+# below; top 0 the reverse.  Fingers of one device share diffusion, strip by strip;
+# a single gate net serves every finger.
 # The body tap runs along the row on the side named by tap.  Returns the row's top.
 proc row {x0 yb below above tap devices} {
     global pins
@@ -71,6 +72,7 @@ proc row {x0 yb below above tap devices} {
                 [expr {$ox + ($k - $nf / 2.0) * $pitch}] [expr {$yb + $w / 2.0}]]
             incr k
         }
+        if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
         set k 0
         foreach net $gates {
             lappend pins [list [expr {$top ? $above : $below}] $net \
@@ -108,11 +110,11 @@ set y [chan ch0 ota $y {midl vss midr mirl drv vbnc}]
 # NMOS mirror split ABBA with dummies, cascodes with dummies, and the cascode bias diode
 set y [row 12.0 [expr {$y + $gap + 1.3}] ch0 ch35 below {
     {nfet_01v8 1.5 1 1 1 {vss vss} {vss}}
-    {nfet_01v8 1.5 1 4 1 {midl vss midr vss midl} {mirl mirl mirl mirl}}
+    {nfet_01v8 1.5 1 4 1 {midl vss midr vss midl} mirl}
     {nfet_01v8 1.5 1 1 1 {vss vss} {vss}}
     {nfet_01v8 3 0.5 1 1 {vss vss} {vss}}
-    {nfet_01v8 3 0.5 2 1 {mirl midl mirl} {vbnc vbnc}}
-    {nfet_01v8 3 0.5 2 1 {drv midr drv} {vbnc vbnc}}
+    {nfet_01v8 3 0.5 2 1 {mirl midl mirl} vbnc}
+    {nfet_01v8 3 0.5 2 1 {drv midr drv} vbnc}
     {nfet_01v8 3 0.5 1 1 {vss vss} {vss}}
     {nfet_01v8 0.42 2 1 1 {vbnc vss} {vbnc}}
 }]
@@ -120,8 +122,8 @@ set y [chan ch35 ota [expr {$y + $gap}] {mirl vbnc vss vbpc vdd}]
 # PMOS cascodes with dummies, and their bias diode
 set y [row 12.6 [expr {$y + $gap + 0.6}] ch35 ch54 above {
     {pfet_01v8 3 0.5 1 0 {vdd vdd} {vdd}}
-    {pfet_01v8 3 0.5 4 0 {mirl foldl mirl foldl mirl} {vbpc vbpc vbpc vbpc}}
-    {pfet_01v8 3 0.5 4 0 {drv foldr drv foldr drv} {vbpc vbpc vbpc vbpc}}
+    {pfet_01v8 3 0.5 4 0 {mirl foldl mirl foldl mirl} vbpc}
+    {pfet_01v8 3 0.5 4 0 {drv foldr drv foldr drv} vbpc}
     {pfet_01v8 3 0.5 1 0 {vdd vdd} {vdd}}
     {pfet_01v8 0.42 1.2 1 0 {vbpc vdd} {vbpc}}
 }]
@@ -130,7 +132,7 @@ set y [chan ch54 ota [expr {$y + $gap}] {mirl drv vbpc foldl foldr vdd vbp vbnc}
 set y [row 12.0 [expr {$y + $gap + 1.3}] ch54 ch42 below {
     {pfet_01v8 4 1 1 1 {vdd vdd} {vdd}}
     {pfet_01v8 4 1 1 1 {vbp vdd} {vbp}}
-    {pfet_01v8 4 1 12 1 {foldl vdd foldr vdd foldl vdd foldr vdd foldl vdd foldr vdd foldl} {vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp}}
+    {pfet_01v8 4 1 12 1 {foldl vdd foldr vdd foldl vdd foldr vdd foldl vdd foldr vdd foldl} vbp}
     {pfet_01v8 4 1 1 1 {vdd vbnc} {vbp}}
     {pfet_01v8 4 1 1 1 {vdd vdd} {vdd}}
 }]
@@ -138,7 +140,7 @@ set y [chan ch42 ota [expr {$y + $gap}] {vdd vbp ib vss tail vbpc}]
 # reference, six tail units in pairs about shared sources, and the bias legs
 set y [row 11.0 [expr {$y + $gap + 1.3}] ch42 ch21 below {
     {nfet_01v8 2 2 1 1 {vss vss} {vss}}
-    {nfet_01v8 2 2 8 1 {ib vss tail vss tail vss tail vss vbp} {ib ib ib ib ib ib ib ib}}
+    {nfet_01v8 2 2 8 1 {ib vss tail vss tail vss tail vss vbp} ib}
     {nfet_01v8 2 2 1 1 {vss vbpc} {ib}}
     {nfet_01v8 2 2 1 1 {vss vss} {vss}}
 }]
@@ -328,8 +330,7 @@ foreach pin $pins {
         if {$ochan ne $chan || $onet eq $net || abs($ox - $x) >= 0.42} continue
         set oty $track($chan,$onet)
         if {min(max($ya, $ty), max($oya, $oty)) + 0.46 > max(min($ya, $ty), min($oya, $oty))} {
-            puts "CONFLICT $chan: pins of $net and $onet meet at x $x"
-            set conflict 1
+            error "$chan: pins of $net and $onet meet at x $x"
         }
     }
     if {$ty < $ya} {
@@ -340,8 +341,6 @@ foreach pin $pins {
     via via1 $x $ty
     lappend ext($chan,$net) $x
 }
-
-if {[info exists conflict]} { error "pins meet" }
 
 # the OTA's vss tracks under the plates reach the plates' margin at the right
 foreach key [array names track] {
