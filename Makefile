@@ -5,8 +5,9 @@ BENCH ?= trim
 CORNER ?= tt
 RTL := rtl/trim_ctrl.sv rtl/trim_cosim.sv
 MODEL := $(wildcard model/*.sv)
+PARAM_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim model layout flow sim test unit logic crossings records plots clean
+.PHONY: all cosim model layout flow sim test unit logic params params-install crossings records plots clean
 
 all: cosim model layout
 
@@ -40,6 +41,17 @@ unit:
 
 logic:
 	sh tb/logic.sh
+
+# The model bench writes its corner's parameter file into its run folder, and
+# fails until that file is installed, so the run's status is not taken here.
+params: $(PARAM_CORNERS:%=params-%)
+
+params-%: all
+	-signoff sim signoff/logread.toml model --corner $* -j 1 --out build/model-params-$*
+	$(PYTHON) model/params.py build/model-params-$*
+
+params-install:
+	$(PYTHON) model/params.py $(RUNS)
 
 crossings: all
 	sh scripts/crossings.sh

@@ -1,63 +1,18 @@
 #!/usr/bin/env python3
 """Fits the model to block runs at one corner, trims it in Icarus, and reads the transistors at its word and their own."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
-DECKS = ROOT / "benches" / "model"
-SOURCES = sorted((ROOT / "model").glob("*.sv")) + [ROOT / "rtl" / "trim_ctrl.sv"]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RuntimeError(f"{name} is not set")
-    return value
-
-
-def run(command, log, work):
-    with open(work / log, "w") as handle:
-        result = subprocess.run(command, cwd=work, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        handle.write(result.stdout)
-    if result.returncode != 0:
-        raise RuntimeError(f"{' '.join(command)} failed, see {log}:\n{result.stdout[-2000:]}")
-    return result.stdout
-
-
-def spice(name, work, values=None, tag=None):
-    """Runs benches/model/NAME.sp with the corner's models and cells, and returns its printout."""
-    tag = tag or name
-    title, body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
-    lines = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
-    if values:
-        defaults = ".param b0=0 b1=0 b2=0 b3=0 b4=0\n"
-        if defaults not in body:
-            raise RuntimeError(f"{name}.sp holds no gain word to set")
-        body = body.replace(defaults, "")
-        lines += [f".param {key}={value}" for key, value in values.items()]
-    deck = "\n".join(lines) + "\n" + body.replace("$ROOT", str(ROOT))
-    (work / f"{tag}.sp").write_text(deck)
-    return run(["ngspice", "-b", f"{tag}.sp"], f"{tag}.log", work)
-
-
-def model_trim(parameters, work):
-    image = work / "model_trim.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", "logread_trim"]
-    command += [f"-Plogread_trim.{key}={value!r}" for key, value in parameters.items()]
-    run(command + [str(path) for path in SOURCES], "model_compile.log", work)
-    printout = run(["vvp", "-n", str(image)], "model_trim.log", work)
-    return fit.read_figures(printout, ["code", "slope_mv_dec", "range_error"])
+import params  # noqa: E402
+from simulate import icarus, spice, work_folder  # noqa: E402
 
 
 def transistor_read(word, work):
     """Slope and decision of the whole column on the transistors at one word."""
-    bits = {f"b{bit}": (word >> bit) & 1 for bit in range(5)}
-    read = fit.read_figures(spice("read", work, bits, f"read_{word}"), ["read_slope_mv_dec", "read_decision"])
+    read = fit.read_figures(spice("read", work, word=word, tag=f"read_{word}"), ["read_slope_mv_dec", "read_decision"])
     if read["read_decision"] not in (0, 1):
         raise RuntimeError(f"decision at word {word} is {read['read_decision']}")
     return read["read_slope_mv_dec"], int(read["read_decision"])
@@ -85,26 +40,37 @@ def transistor_word(start, reads, work):
     return word
 
 
-def main():
-    work = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-
-    # block runs
-    residual = fit.read_figures(spice("column", work), ["dark_residual"])["dark_residual"]
+def fitted(work):
+    """Model parameters from the column, stage and comparator runs, and the figures of the fit."""
+    dark_residual = fit.read_figures(spice("column", work), ["dark_residual"])["dark_residual"]
     points = fit.read_sweep((work / "column_dc.txt").read_text(), base=10e-12)
-    offset, slope, dark = fit.fit_log(points)
-    step = fit.level_at(points, 10e-9) - fit.level_at(points, 1e-9)
+    pixel = fit.fit_pixel(points)
     words = (0, 1, 2, 4, 8, 16, 31)
     stage = fit.read_figures(spice("stage", work), [f"gain_word_{word}" for word in words])
     gains = {word: stage[f"gain_word_{word}"] for word in words}
     gain_zero, weights = fit.bit_weights(gains)
     flip = fit.read_figures(spice("comparator", work), ["flip_pct"])["flip_pct"]
-    tau = fit.time_constant(residual, 22e-6)
+
+    parameters = dict(zip("ABCD", pixel))
+    parameters.update({"TAU_1NA": fit.time_constant(dark_residual, 22e-6), "GAIN_ZERO": gain_zero, "FLIP_PCT": flip})
+    parameters.update({f"GAIN_BIT{bit}": weight for bit, weight in enumerate(weights)})
+    figures = {
+        "fit_residual_dec": fit.residual_dec(pixel, points),
+        "dark_residual_pct": dark_residual * 100,
+        "gain_sum_err_pct": fit.error_pct(fit.gain(gain_zero, weights, 31), gains[31]),
+        "sweep_step_v": fit.level_at(points, 10e-9) - fit.level_at(points, 1e-9),
+    }
+    return parameters, figures
+
+
+def main():
+    work = work_folder("build/model")
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    parameters, figures = fitted(work)
 
     # model trim
-    parameters = {"A": offset, "B": slope, "C": dark, "TAU_1NA": tau, "GAIN_ZERO": gain_zero, "FLIP_PCT": flip}
-    parameters.update({f"GAIN_BIT{bit}": weight for bit, weight in enumerate(weights)})
-    trimmed = model_trim(parameters, work)
+    trimmed = fit.read_figures(icarus("logread_trim", parameters, work, "model_trim"),
+                               ["code", "slope_mv_dec", "range_error"])
     code = int(trimmed["code"])
     if code != trimmed["code"] or not 0 <= code <= 31:
         raise RuntimeError(f"model trim ended at word {trimmed['code']}")
@@ -114,18 +80,26 @@ def main():
     own = transistor_word(code, reads, work)
     same_word = fit.error_pct(trimmed["slope_mv_dec"], reads[code][0])
     trimmed_error = fit.error_pct(trimmed["slope_mv_dec"], reads[own][0])
-    settled = fit.gain(gain_zero, weights, code) * step * 1e3
+    weights = [parameters[f"GAIN_BIT{bit}"] for bit in range(5)]
+    settled = fit.gain(parameters["GAIN_ZERO"], weights, code) * figures["sweep_step_v"] * 1e3
 
-    print(f"col_a_v = {offset:.6f}")
-    print(f"col_b_mv_dec = {slope * 1e3:.4f}")
-    print(f"col_c_pa = {dark * 1e12:.4f}")
-    print(f"dark_residual_pct = {residual * 100:.4f}")
-    print(f"tau_1na_us = {tau * 1e6:.4f}")
-    print(f"gain_zero = {gain_zero:.6f}")
+    # the corner's parameter file, and the committed one it must match
+    generated = work / params.file_name(corner)
+    generated.write_text(params.text(corner, parameters))
+    committed = params.COMMITTED / params.file_name(corner)
+
+    print(f"col_a_v = {parameters['A']:.6f}")
+    print(f"col_b_mv_dec = {parameters['B'] * 1e3:.4f}")
+    print(f"col_c_pa = {parameters['C'] * 1e12:.6f}")
+    print(f"col_d_mv = {parameters['D'] * 1e3:.4f}")
+    print(f"fit_residual_dec = {figures['fit_residual_dec']:.5f}")
+    print(f"dark_residual_pct = {figures['dark_residual_pct']:.4f}")
+    print(f"tau_1na_us = {parameters['TAU_1NA'] * 1e6:.4f}")
+    print(f"gain_zero = {parameters['GAIN_ZERO']:.6f}")
     for bit, weight in enumerate(weights):
         print(f"gain_bit{bit} = {weight:.6f}")
-    print(f"gain_sum_err_pct = {fit.error_pct(fit.gain(gain_zero, weights, 31), gains[31]):.4f}")
-    print(f"flip_pct = {flip:.4f}")
+    print(f"gain_sum_err_pct = {figures['gain_sum_err_pct']:.4f}")
+    print(f"flip_pct = {parameters['FLIP_PCT']:.4f}")
     print(f"code = {code}")
     print(f"range_error = {int(trimmed['range_error'])}")
     print(f"slope_mv_dec = {trimmed['slope_mv_dec']:.4f}")
@@ -136,6 +110,10 @@ def main():
     print(f"trimmed_err_pct = {trimmed_error:.4f}")
     print(f"settling_pct = {(1 - reads[code][0] / settled) * 100:.4f}")
     print(f"slope_err_pct = {max(same_word, trimmed_error):.4f}")
+    if not committed.exists():
+        raise RuntimeError(f"no committed parameter file {committed.relative_to(params.ROOT)}: "
+                           f"install {generated} with make params")
+    print(f"params_diff_pct = {params.difference_pct(parameters, params.read(committed)):.5f}")
 
 
 if __name__ == "__main__":

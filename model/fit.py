@@ -43,6 +43,9 @@ def read_sweep(text, base):
     return points
 
 
+BRIGHT = 100e-9
+
+
 def level_at(points, current):
     """Column voltage of the sweep point at this photocurrent."""
     found = [voltage for point, voltage in points if abs(point / current - 1) < 1e-6]
@@ -51,39 +54,68 @@ def level_at(points, current):
     return found[0]
 
 
-def fit_log(points, low=1e-9, high=10e-9):
-    """a, b and c of vcol = a + b * log10(c + iph), in V, V per decade and A.
+def level(parameters, current):
+    """Column level of the model, vcol = a + b*log10(c + iph) + d*sqrt(iph/100 nA)."""
+    offset, slope, dark, bright = parameters
+    return offset + slope * math.log10(dark + current) + bright * math.sqrt(current / BRIGHT)
 
-    The curve passes through the sweep's points at the two trim photocurrents, so
-    that the model's trimmed step is the column's own, and c takes the least squares
-    of the whole sweep."""
-    level_low = level_at(points, low)
-    level_high = level_at(points, high)
 
-    def solve(dark):
-        slope = (level_high - level_low) / (math.log10(dark + high) - math.log10(dark + low))
-        offset = level_low - slope * math.log10(dark + low)
-        residual = sum((voltage - offset - slope * math.log10(dark + current)) ** 2 for current, voltage in points)
-        return offset, slope, residual
+def solve(rows, values):
+    """Least squares of rows times x against values, by the normal equations."""
+    size = len(rows[0])
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
+    vector = [sum(row[i] * value for row, value in zip(rows, values)) for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if matrix[pivot][column] == 0:
+            raise ValueError("the sweep cannot separate the model's terms")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        vector[column], vector[pivot] = vector[pivot], vector[column]
+        for row in range(column + 1, size):
+            factor = matrix[row][column] / matrix[column][column]
+            matrix[row] = [a - factor * b for a, b in zip(matrix[row], matrix[column])]
+            vector[row] -= factor * vector[column]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        result[row] = (vector[row] - sum(matrix[row][j] * result[j] for j in range(row + 1, size))) / matrix[row][row]
+    return result
 
-    # the dark term is searched on a log grid, then refined by golden section
-    lowest = min(current for current, _ in points)
-    grid = [lowest * 10 ** (exponent / 8) for exponent in range(-40, 9)]
-    best = min(grid, key=lambda dark: solve(dark)[2])
-    bottom, top = math.log10(best) - 0.125, math.log10(best) + 0.125
+
+def fit_pixel(points):
+    """a, b, c and d of the column level by least squares over the whole sweep.
+
+    a, b and d are linear for a given dark term c, which is searched on a log grid
+    from 1e-18 A and refined by golden section."""
+    currents = [current for current, _ in points]
+    voltages = [voltage for _, voltage in points]
+
+    def linear(dark):
+        rows = [[1.0, math.log10(dark + current), math.sqrt(current / BRIGHT)] for current in currents]
+        offset, slope, bright = solve(rows, voltages)
+        parameters = (offset, slope, dark, bright)
+        return parameters, sum((level(parameters, current) - voltage) ** 2 for current, voltage in points)
+
+    grid = [10 ** (exponent / 8) for exponent in range(-144, -79)]
+    best = min(range(len(grid)), key=lambda index: linear(grid[index])[1])
+    bottom = math.log10(grid[max(best - 1, 0)])
+    top = math.log10(grid[min(best + 1, len(grid) - 1)])
     ratio = (math.sqrt(5) - 1) / 2
     for _ in range(60):
         left = top - ratio * (top - bottom)
         right = bottom + ratio * (top - bottom)
-        if solve(10 ** left)[2] < solve(10 ** right)[2]:
+        if linear(10 ** left)[1] < linear(10 ** right)[1]:
             top = right
         else:
             bottom = left
-    dark = 10 ** ((bottom + top) / 2)
-    offset, slope, _ = solve(dark)
-    if slope <= 0:
+    parameters = linear(10 ** ((bottom + top) / 2))[0]
+    if parameters[1] <= 0:
         raise ValueError("the column does not rise with light")
-    return offset, slope, dark
+    return parameters
+
+
+def residual_dec(parameters, points):
+    """Largest distance of the sweep from the fitted curve, in decades of its slope b."""
+    return max(abs(level(parameters, current) - voltage) for current, voltage in points) / parameters[1]
 
 
 def bit_weights(gains):
@@ -108,8 +140,8 @@ def time_constant(residual, time):
     return time / math.log(1 / residual)
 
 
-def column_step(offset, slope, dark, low=1e-9, high=10e-9):
-    return slope * (math.log10(dark + high) - math.log10(dark + low))
+def column_step(parameters, low=1e-9, high=10e-9):
+    return level(parameters, high) - level(parameters, low)
 
 
 def error_pct(model, transistors):

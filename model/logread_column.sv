@@ -1,19 +1,19 @@
 `timescale 1ns/1ps
 
 module logread_column #(
-  parameter real    A         = 0.60,
-  parameter real    B         = 0.066,
-  parameter real    C         = 1.0e-12,
-  parameter real    TAU_1NA   = 2.0e-6,
-  parameter real    GAIN_ZERO = 1.19,
-  parameter real    GAIN_UNIT = 0.0213,
-  parameter real    GAIN_BIT0 = GAIN_UNIT,
-  parameter real    GAIN_BIT1 = 2.0 * GAIN_UNIT,
-  parameter real    GAIN_BIT2 = 4.0 * GAIN_UNIT,
-  parameter real    GAIN_BIT3 = 8.0 * GAIN_UNIT,
-  parameter real    GAIN_BIT4 = 16.0 * GAIN_UNIT,
+  parameter real    A         = 1.12973371,
+  parameter real    B         = 0.0678143528,
+  parameter real    C         = 1.04544409e-13,
+  parameter real    D         = 0.00521273945,
+  parameter real    TAU_1NA   = 3.19293146e-06,
+  parameter real    GAIN_ZERO = 1.19061,
+  parameter real    GAIN_BIT0 = 0.0215,
+  parameter real    GAIN_BIT1 = 0.04282,
+  parameter real    GAIN_BIT2 = 0.08544,
+  parameter real    GAIN_BIT3 = 0.17038,
+  parameter real    GAIN_BIT4 = 0.33896,
   parameter real    OFFSET    = 0.0,
-  parameter real    FLIP_PCT  = 0.8,
+  parameter real    FLIP_PCT  = 0.775,
   parameter real    CMP_NOISE = 0.0,
   parameter integer SEED      = 1
 ) (
@@ -33,13 +33,12 @@ module logread_column #(
   output logic       cmp_out
 );
 
-  logread_pixel #(.A(A), .B(B), .C(C), .TAU_1NA(TAU_1NA)) pixel (
+  logread_pixel #(.A(A), .B(B), .C(C), .D(D), .TAU_1NA(TAU_1NA)) pixel (
     .iph(iph), .sel(sel), .col(col)
   );
 
-  logread_stage #(.GAIN_ZERO(GAIN_ZERO), .GAIN_UNIT(GAIN_UNIT),
-    .GAIN_BIT0(GAIN_BIT0), .GAIN_BIT1(GAIN_BIT1), .GAIN_BIT2(GAIN_BIT2), .GAIN_BIT3(GAIN_BIT3),
-    .GAIN_BIT4(GAIN_BIT4), .OFFSET(OFFSET)) stage (
+  logread_stage #(.GAIN_ZERO(GAIN_ZERO), .GAIN_BIT0(GAIN_BIT0), .GAIN_BIT1(GAIN_BIT1),
+    .GAIN_BIT2(GAIN_BIT2), .GAIN_BIT3(GAIN_BIT3), .GAIN_BIT4(GAIN_BIT4), .OFFSET(OFFSET)) stage (
     .col(col), .vref(vref), .vref_col(vref_col), .az(az), .absmode(absmode), .gain(gain),
     .out(out)
   );

@@ -2,15 +2,14 @@
 
 // Auto-zeroed gain stage: out = vref + offset - G(word) * (col - col at release),
 // with G(word) = (C0 + sum of the set bits' capacitors) / Cf, written as GAIN_ZERO
-// plus GAIN_BITn for each set bit n. The bits default to binary weights of GAIN_UNIT.
+// plus GAIN_BITn for each set bit n.
 module logread_stage #(
-  parameter real GAIN_ZERO = 1.19,
-  parameter real GAIN_UNIT = 0.0213,
-  parameter real GAIN_BIT0 = GAIN_UNIT,
-  parameter real GAIN_BIT1 = 2.0 * GAIN_UNIT,
-  parameter real GAIN_BIT2 = 4.0 * GAIN_UNIT,
-  parameter real GAIN_BIT3 = 8.0 * GAIN_UNIT,
-  parameter real GAIN_BIT4 = 16.0 * GAIN_UNIT,
+  parameter real GAIN_ZERO = 1.19061,
+  parameter real GAIN_BIT0 = 0.0215,
+  parameter real GAIN_BIT1 = 0.04282,
+  parameter real GAIN_BIT2 = 0.08544,
+  parameter real GAIN_BIT3 = 0.17038,
+  parameter real GAIN_BIT4 = 0.33896,
   parameter real OFFSET    = 0.0,
   parameter real OUT_LOW   = 0.2,
   parameter real OUT_HIGH  = 1.3

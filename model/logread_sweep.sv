@@ -1,17 +1,17 @@
 `timescale 1ns/1ps
 
 module logread_sweep #(
-  parameter real    A         = 0.60,
-  parameter real    B         = 0.066,
-  parameter real    C         = 1.0e-12,
-  parameter real    TAU_1NA   = 2.0e-6,
-  parameter real    GAIN_ZERO = 1.19,
-  parameter real    GAIN_UNIT = 0.0213,
-  parameter real    GAIN_BIT0 = GAIN_UNIT,
-  parameter real    GAIN_BIT1 = 2.0 * GAIN_UNIT,
-  parameter real    GAIN_BIT2 = 4.0 * GAIN_UNIT,
-  parameter real    GAIN_BIT3 = 8.0 * GAIN_UNIT,
-  parameter real    GAIN_BIT4 = 16.0 * GAIN_UNIT,
+  parameter real    A         = 1.12973371,
+  parameter real    B         = 0.0678143528,
+  parameter real    C         = 1.04544409e-13,
+  parameter real    D         = 0.00521273945,
+  parameter real    TAU_1NA   = 3.19293146e-06,
+  parameter real    GAIN_ZERO = 1.19061,
+  parameter real    GAIN_BIT0 = 0.0215,
+  parameter real    GAIN_BIT1 = 0.04282,
+  parameter real    GAIN_BIT2 = 0.08544,
+  parameter real    GAIN_BIT3 = 0.17038,
+  parameter real    GAIN_BIT4 = 0.33896,
   parameter integer WORD      = 16,
   parameter integer POINTS    = 33
 );
@@ -26,10 +26,10 @@ module logread_sweep #(
   real        vref_col;
 
   // absolute mode, with vref_col at the dark level of 10 pA
-  assign vref_col = A + B * $log10(C + 10.0e-12);
+  assign vref_col = column.pixel.column_level(10.0e-12);
 
   logread_column #(
-    .A(A), .B(B), .C(C), .TAU_1NA(TAU_1NA), .GAIN_ZERO(GAIN_ZERO), .GAIN_UNIT(GAIN_UNIT),
+    .A(A), .B(B), .C(C), .D(D), .TAU_1NA(TAU_1NA), .GAIN_ZERO(GAIN_ZERO),
     .GAIN_BIT0(GAIN_BIT0), .GAIN_BIT1(GAIN_BIT1), .GAIN_BIT2(GAIN_BIT2), .GAIN_BIT3(GAIN_BIT3),
     .GAIN_BIT4(GAIN_BIT4)
   ) column (

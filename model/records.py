@@ -3,19 +3,17 @@
 import csv
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
+import params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "records"
 RECORDS = ROOT / "doc" / "records"
 CONFIG = "signoff/logread.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-PARAMETERS = ["col_a_v", "col_b_mv_dec", "col_c_pa", "tau_1na_us", "gain_zero", "flip_pct"]
-BITS = [f"gain_bit{bit}" for bit in range(5)]
 SEEDS = 200
 
 
@@ -30,15 +28,6 @@ def bench(name, corner):
     if len(logs) != 1:
         raise RuntimeError(f"no single log of {name} at {corner} in {out}")
     return logs[0].read_text(errors="replace")
-
-
-def model_parameters(printout):
-    values = fit.read_figures(printout, PARAMETERS + BITS)
-    parameters = {"A": values["col_a_v"], "B": values["col_b_mv_dec"] * 1e-3, "C": values["col_c_pa"] * 1e-12,
-                  "TAU_1NA": values["tau_1na_us"] * 1e-6, "GAIN_ZERO": values["gain_zero"],
-                  "FLIP_PCT": values["flip_pct"]}
-    parameters.update({name.upper(): values[name] for name in BITS})
-    return parameters
 
 
 def icarus(top, parameters, tag):
@@ -67,12 +56,9 @@ def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     RECORDS.mkdir(parents=True, exist_ok=True)
 
-    # model parameters and decision noise from the block runs
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        runs = {corner: pool.submit(bench, "model", corner) for corner in CORNERS}
-        noise_run = pool.submit(bench, "trim_noise", "tt")
-        parameters = {corner: model_parameters(run.result()) for corner, run in runs.items()}
-        noise = fit.read_figures(noise_run.result(), ["sigma_decision_uv", "stage_gain"])
+    # committed model parameters, and the decision noise from its bench
+    parameters = {corner: params.read(params.COMMITTED / params.file_name(corner)) for corner in CORNERS}
+    noise = fit.read_figures(bench("trim_noise", "tt"), ["sigma_decision_uv", "stage_gain"])
     decision_sigma = noise["sigma_decision_uv"] * 1e-6 * noise["stage_gain"]
     write("parameters.csv", ["corner"] + list(parameters["tt"]),
           [[corner] + [f"{value:.6g}" for value in parameters[corner].values()] for corner in CORNERS])

@@ -13,6 +13,7 @@ module logic_tb;
   localparam real    GAIN_BIT3 = 8.0 * GAIN_UNIT;
   localparam real    GAIN_BIT4 = 16.0 * GAIN_UNIT;
   localparam real    C         = 1.0e-12;
+  localparam real    TAU_1NA   = 2.0e-6;
   localparam real    REFERENCE = (1.0 - 0.9) * (1.0 + 0.8 / 100.0);
   localparam [11:0]  RESET_LEVELS = 12'b1100_10000_000;
 
@@ -21,7 +22,7 @@ module logic_tb;
   // first edge after reset counts as held through reset.
   localparam time STARTUP = 60us;
 
-  `define COLUMN_GAIN .GAIN_ZERO(GAIN_ZERO), .GAIN_UNIT(GAIN_UNIT), .GAIN_BIT0(GAIN_BIT0), \
+  `define COLUMN .C(C), .TAU_1NA(TAU_1NA), .GAIN_ZERO(GAIN_ZERO), .GAIN_BIT0(GAIN_BIT0), \
     .GAIN_BIT1(GAIN_BIT1), .GAIN_BIT2(GAIN_BIT2), .GAIN_BIT3(GAIN_BIT3), .GAIN_BIT4(GAIN_BIT4)
 
   logic clk = 1'b0;
@@ -123,7 +124,7 @@ module logic_tb;
     integer     length;
     string      name;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
 
     initial begin
       running++;
@@ -155,7 +156,7 @@ module logic_tb;
     integer     length;
     string      name;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES), .HELD(HELD)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES), .HELD(HELD)) unit (.*);
 
     initial begin
       running++;
@@ -194,7 +195,7 @@ module logic_tb;
     integer     cycle = 0;
     integer     pulses = 0;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
 
     initial begin
       running++;
@@ -227,7 +228,7 @@ module logic_tb;
     real        slope_mv_dec;
     integer     length;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
 
     initial begin
       running++;
@@ -281,7 +282,7 @@ module logic_tb;
     integer     length;
     string      name;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES), .WRONG(WRONG)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES), .WRONG(WRONG)) unit (.*);
 
     initial begin
       running++;
@@ -317,7 +318,7 @@ module logic_tb;
     integer     length;
     string      name;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES), .WRONG_READ(WRONG_READ)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES), .WRONG_READ(WRONG_READ)) unit (.*);
 
     initial begin
       running++;
@@ -349,7 +350,7 @@ module logic_tb;
     integer     changes = 0;
     bit         watching = 1'b0;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
 
     always @(az, azc, cmp_clk, light, gain, busy, done, range_error) if (watching) changes++;
 
@@ -401,7 +402,7 @@ module logic_tb;
     integer     changes = 0;
     bit         watching = 1'b0;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
 
     always @(az, azc, cmp_clk, light, gain, busy, done, range_error) if (watching) changes++;
 

@@ -2,13 +2,14 @@
 
 module logic_unit #(
   parameter real        B          = 0.066,
+  parameter real        C          = 1.0e-12,
+  parameter real        TAU_1NA    = 2.0e-6,
   parameter real        GAIN_ZERO  = 1.19,
-  parameter real        GAIN_UNIT  = 0.0213,
-  parameter real        GAIN_BIT0  = GAIN_UNIT,
-  parameter real        GAIN_BIT1  = 2.0 * GAIN_UNIT,
-  parameter real        GAIN_BIT2  = 4.0 * GAIN_UNIT,
-  parameter real        GAIN_BIT3  = 8.0 * GAIN_UNIT,
-  parameter real        GAIN_BIT4  = 16.0 * GAIN_UNIT,
+  parameter real        GAIN_BIT0  = 0.0213,
+  parameter real        GAIN_BIT1  = 0.0426,
+  parameter real        GAIN_BIT2  = 0.0852,
+  parameter real        GAIN_BIT3  = 0.1704,
+  parameter real        GAIN_BIT4  = 0.3408,
   parameter integer     VOTES      = 9,
   parameter integer     HELD       = -1,
   parameter logic [8:0] WRONG      = 9'b0,
@@ -49,8 +50,10 @@ module logic_unit #(
     .busy(busy), .done(done), .range_error(range_error)
   );
 
+  // The bench's own column: a pure log line, so that its expected words follow
+  // from B, C and the gains alone.
   logread_column #(
-    .B(B), .GAIN_ZERO(GAIN_ZERO), .GAIN_UNIT(GAIN_UNIT), .GAIN_BIT0(GAIN_BIT0),
+    .B(B), .C(C), .D(0.0), .TAU_1NA(TAU_1NA), .GAIN_ZERO(GAIN_ZERO), .GAIN_BIT0(GAIN_BIT0),
     .GAIN_BIT1(GAIN_BIT1), .GAIN_BIT2(GAIN_BIT2), .GAIN_BIT3(GAIN_BIT3), .GAIN_BIT4(GAIN_BIT4)
   ) column (
     .iph(iph), .sel(1'b1), .col(col), .out(out), .vref(vref), .vref_col(vref_col),

@@ -8,26 +8,63 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import fit  # noqa: E402
 
 
-def sweep(offset, slope, dark):
+def sweep(offset, slope, dark, bright=0.0, bend=0.0):
     lines = []
     for step in range(33):
         decades = step / 8
         current = 10e-12 * 10 ** decades
-        lines.append(f"{decades:.6e} {offset + slope * math.log10(dark + current):.9e}")
+        level = fit.level((offset, slope, dark, bright), current) + bend * (decades - 2) ** 4
+        lines.append(f"{decades:.6e} {level:.9e}")
     return "\n".join(lines) + "\n"
 
 
-def test_log_fit_recovers_known_terms():
-    offset, slope, dark = fit.fit_log(fit.read_sweep(sweep(1.1, 0.069, 1.0e-12), base=10e-12))
-    assert offset == pytest.approx(1.1, abs=1e-4)
-    assert slope == pytest.approx(0.069, rel=1e-4)
-    assert dark == pytest.approx(1.0e-12, rel=2e-2)
+def test_pixel_fit_recovers_known_terms():
+    offset, slope, dark, bright = fit.fit_pixel(fit.read_sweep(sweep(1.13, 0.0678, 1.0e-12, 0.0052), base=10e-12))
+    assert offset == pytest.approx(1.13, abs=1e-5)
+    assert slope == pytest.approx(0.0678, rel=1e-4)
+    assert dark == pytest.approx(1.0e-12, rel=1e-2)
+    assert bright == pytest.approx(0.0052, rel=1e-3)
 
 
-def test_log_fit_tells_slopes_and_dark_terms_apart():
-    _, slope, dark = fit.fit_log(fit.read_sweep(sweep(0.5, 0.138, 4.0e-12), base=10e-12))
-    assert slope == pytest.approx(0.138, rel=1e-4)
-    assert dark == pytest.approx(4.0e-12, rel=2e-2)
+def test_pixel_fit_tells_slopes_dark_terms_and_bends_apart():
+    _, slope, dark, bright = fit.fit_pixel(fit.read_sweep(sweep(0.5, 0.136, 4.0e-12, -0.0023), base=10e-12))
+    assert slope == pytest.approx(0.136, rel=1e-4)
+    assert dark == pytest.approx(4.0e-12, rel=1e-2)
+    assert bright == pytest.approx(-0.0023, rel=1e-3)
+
+
+def test_pixel_fit_without_dark_current():
+    parameters = fit.fit_pixel(fit.read_sweep(sweep(1.1, 0.06, 0.0, 0.002), base=10e-12))
+    assert parameters[2] < 1e-15
+    assert parameters[1] == pytest.approx(0.06, rel=1e-4)
+
+
+def test_level_is_the_equation():
+    assert fit.level((1.0, 0.07, 0.0, 0.0), 1e-9) == pytest.approx(1.0 - 9 * 0.07)
+    assert fit.level((1.0, 0.07, 0.0, 0.004), 100e-9) == pytest.approx(1.0 - 7 * 0.07 + 0.004)
+    assert fit.level((1.0, 0.07, 1e-9, 0.0), 1e-9) == pytest.approx(1.0 + 0.07 * math.log10(2e-9))
+
+
+def test_residual_is_the_farthest_point_in_decades():
+    points = fit.read_sweep(sweep(1.1, 0.069, 1.0e-12), base=10e-12)
+    parameters = (1.1, 0.069, 1.0e-12, 0.0)
+    assert fit.residual_dec(parameters, points) == pytest.approx(0.0, abs=1e-6)
+    moved = points[:10] + [(points[10][0], points[10][1] + 0.00345)] + points[11:]
+    assert fit.residual_dec(parameters, moved) == pytest.approx(0.05, rel=1e-3)
+    assert fit.residual_dec((1.1, 0.138, 1.0e-12, 0.0), moved) > 0.1
+
+
+def test_least_squares_spreads_a_bend_over_the_sweep():
+    points = fit.read_sweep(sweep(1.1, 0.069, 1.0e-12, bend=0.0005), base=10e-12)
+    parameters = fit.fit_pixel(points)
+    residual = fit.residual_dec(parameters, points)
+    assert 0 < residual < 0.5 * 0.0005 * 16 / 0.069
+
+
+def test_solve_refuses_terms_it_cannot_separate():
+    assert fit.solve([[1.0, 0.0], [0.0, 2.0], [1.0, 2.0]], [1.0, 4.0, 5.0]) == pytest.approx([1.0, 2.0])
+    with pytest.raises(ValueError):
+        fit.solve([[1.0, 2.0], [2.0, 4.0], [3.0, 6.0]], [1.0, 2.0, 3.0])
 
 
 def test_level_at_a_sweep_point():
@@ -38,19 +75,9 @@ def test_level_at_a_sweep_point():
         fit.level_at(points, 2e-9)
 
 
-def test_log_fit_passes_through_the_trim_currents():
-    lines = sweep(1.1, 0.069, 1.0e-12).splitlines()
-    bent = "\n".join(f"{line.split()[0]} {float(line.split()[1]) + 0.002 * (float(line.split()[0]) - 2) ** 2:.9e}"
-                      for line in lines)
-    points = fit.read_sweep(bent, base=10e-12)
-    offset, slope, dark = fit.fit_log(points)
-    step = fit.column_step(offset, slope, dark)
-    assert step == pytest.approx(fit.level_at(points, 10e-9) - fit.level_at(points, 1e-9), rel=1e-9)
-
-
-def test_log_fit_refuses_a_falling_column():
+def test_pixel_fit_refuses_a_falling_column():
     with pytest.raises(ValueError):
-        fit.fit_log(fit.read_sweep(sweep(1.5, -0.069, 1.0e-12), base=10e-12))
+        fit.fit_pixel(fit.read_sweep(sweep(1.5, -0.069, 1.0e-12), base=10e-12))
 
 
 def test_sweep_refuses_garbled_and_short_input():
@@ -91,8 +118,9 @@ def test_time_constant_from_a_residual():
 
 
 def test_column_step_is_one_decade_of_slope():
-    assert fit.column_step(0.9, 0.069, 0.0) == pytest.approx(0.069)
-    assert fit.column_step(0.9, 0.069, 1e-9) == pytest.approx(0.069 * math.log10(11 / 2))
+    assert fit.column_step((0.9, 0.069, 0.0, 0.0)) == pytest.approx(0.069)
+    assert fit.column_step((0.9, 0.069, 1e-9, 0.0)) == pytest.approx(0.069 * math.log10(11 / 2))
+    assert fit.column_step((0.9, 0.069, 0.0, 0.01)) == pytest.approx(0.069 + 0.01 * (math.sqrt(0.1) - 0.1))
 
 
 def test_error_is_relative_to_the_transistors_and_unsigned():
