@@ -1,5 +1,16 @@
 #!/bin/sh
+# sh tb/logic.sh exits non-zero on any failure or unknown output. With --figures,
+# as signoff's bench runs it, it exits 0 once the bench has run and printed its
+# figures, so that a failing design is judged by those figures.
 set -u
+
+figures_only=0
+if [ "${1:-}" = "--figures" ]; then
+    figures_only=1
+elif [ $# -gt 0 ]; then
+    echo "usage: sh tb/logic.sh [--figures]"
+    exit 2
+fi
 
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out" || exit 1
@@ -33,3 +44,12 @@ for figure in failures unknown_outputs; do
         exit 1
     fi
 done
+
+[ "$figures_only" -eq 1 ] && exit 0
+
+failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
+unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$log")
+if [ "$failures" -ne 0 ] || [ "$unknown" -ne 0 ]; then
+    echo "logic: $failures failures, $unknown unknown outputs"
+    exit 1
+fi

@@ -111,6 +111,34 @@ module logic_tb;
           outputs === RESET_LEVELS);
   endtask
 
+  // Every output must be known at every clock edge once reset has been applied.
+  // Each block reports its first unknown edge, and every unknown bit is counted.
+  task automatic watch(input string name, input logic [11:0] outputs, inout bit reported);
+    integer unknown;
+    unknown = 0;
+    for (integer index = 0; index < 12; index++)
+      if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown++;
+    unknown_outputs += unknown;
+    if (unknown > 0 && !reported) begin
+      reported = 1'b1;
+      $display("FAIL %s: %0d outputs unknown at a clock edge at %0t ns, %b", name, unknown, $time,
+               outputs);
+    end
+  endtask
+
+  // A reset held from time 0 takes effect at the first clock edge, so checks begin
+  // at the edge after the first one that finds rst_n low. The reduction finds an
+  // unknown bit cheaply, and watch then counts them.
+  `define WATCH(clock) \
+    bit reset_seen = 1'b0; \
+    bit unknown_reported = 1'b0; \
+    always @(clock) begin \
+      if (reset_seen && ^{az, azc, cmp_clk, light, gain, busy, done, range_error} === 1'bx) \
+        watch($sformatf("%m"), {az, azc, cmp_clk, light, gain, busy, done, range_error}, \
+              unknown_reported); \
+      if (rst_n === 1'b0) reset_seen = 1'b1; \
+    end
+
   // trims over the slope spread, both ends just outside the gain range
   for (genvar index = 0; index < 14; index++) begin : spread
     localparam real B = index == 0 ? 0.0543 : index == 13 ? 0.085 :
@@ -125,6 +153,7 @@ module logic_tb;
     string      name;
 
     logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -157,6 +186,7 @@ module logic_tb;
     string      name;
 
     logic_unit #(.B(B), `COLUMN, .VOTES(VOTES), .HELD(HELD)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -196,6 +226,7 @@ module logic_tb;
     integer     pulses = 0;
 
     logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -229,6 +260,7 @@ module logic_tb;
     integer     length;
 
     logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -283,6 +315,7 @@ module logic_tb;
     string      name;
 
     logic_unit #(.B(B), `COLUMN, .VOTES(VOTES), .WRONG(WRONG)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -319,6 +352,7 @@ module logic_tb;
     string      name;
 
     logic_unit #(.B(B), `COLUMN, .VOTES(VOTES), .WRONG_READ(WRONG_READ)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -351,6 +385,7 @@ module logic_tb;
     bit         watching = 1'b0;
 
     logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
+    `WATCH(clk)
 
     always @(az, azc, cmp_clk, light, gain, busy, done, range_error) if (watching) changes++;
 
@@ -403,6 +438,7 @@ module logic_tb;
     bit         watching = 1'b0;
 
     logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
+    `WATCH(clk)
 
     always @(az, azc, cmp_clk, light, gain, busy, done, range_error) if (watching) changes++;
 
@@ -442,6 +478,7 @@ module logic_tb;
     integer     seed = 23;
 
     trim_ctrl #(.VOTES(VOTES)) controller (.*);
+    `WATCH(clk)
 
     always @(az, azc, cmp_clk, light, gain, busy, done, range_error) if (watching) changes++;
 
@@ -476,6 +513,7 @@ module logic_tb;
       .az(az), .azc(azc), .cmp_clk(cmp_clk), .light(light), .gain(gain),
       .busy(busy), .done(done), .range_error(range_error)
     );
+    `WATCH(clock)
 
     initial begin
       running++;
