@@ -297,10 +297,12 @@ in amperes in place of pd.
    * - Module
      - Equation
    * - logread_pixel
-     - Vcol = A + B log10(C + iph), after Joseph and Collins (Modeling,
-       calibration, and correction of nonlinear illumination-dependent fixed
-       pattern noise in logarithmic CMOS image sensors, section II), with
-       first-order settling at the time constant TAU_1NA (1 nA) / (C + iph)
+     - Vcol = A + B log10(C + iph) + D sqrt(iph / 100 nA), after Joseph and
+       Collins (Modeling, calibration, and correction of nonlinear
+       illumination-dependent fixed pattern noise in logarithmic CMOS image
+       sensors, section II), with first-order settling at the time constant
+       TAU_1NA (1 nA) / (C + iph). The D term takes the bend of the bright
+       decade.
    * - logread_stage
      - out = vref + OFFSET - G (Vcol - Vcol,az), held within 0.2 V and
        1.3 V, where G is GAIN_ZERO plus GAIN_BITn for each set bit n of the
@@ -310,8 +312,25 @@ in amperes in place of pd.
        (vth - vtl) (1 + FLIP_PCT / 100), with seeded Gaussian noise of NOISE
        volts rms at each strobe
 
-The model bench fits every parameter at each corner from block runs on the
-transistors, with the auto-zero stage extracted:
+Each corner's parameters ship as a generated file, model/params/logread_tt.svh,
+logread_ss_cold.svh and logread_ff_hot.svh, which holds the parameter list of
+logread_column. A chip simulation includes the file of its corner in the
+instance's parameter list and adds the folder to the include path
+(``iverilog -I model/params``):
+
+.. code-block:: systemverilog
+
+   logread_column #(
+   `include "logread_ss_cold.svh"
+   ) column (...);
+
+Without a file the parameters default to the tt values. The model bench
+(``signoff sim signoff/logread.toml model --corner CORNER``) fits every
+parameter from block runs on the transistors, with the auto-zero stage
+extracted, writes the corner's file into its run folder and compares the fit
+with the committed file. ``make params`` runs the bench at the three corners
+and installs the files, and ``make params-install RUNS="..."`` installs them
+from runs already made.
 
 .. list-table::
    :header-rows: 1
@@ -319,10 +338,9 @@ transistors, with the auto-zero stage extracted:
 
    * - Parameter
      - Block run
-   * - A, B, C
-     - DC sweep of the pixel and column from 10 pA to 100 nA in eighths of a
-       decade. The curve passes through the points at 1 nA and 10 nA, and C
-       takes the least squares of the whole sweep.
+   * - A, B, C, D
+     - least squares over a DC sweep of the pixel and column from 10 pA to
+       100 nA in eighths of a decade, with the largest residual printed
    * - TAU_1NA
      - the column's residual 22 us after a step from 10 nA to 1 nA, where
        the comparator releases in the trim
@@ -338,47 +356,67 @@ the next words, until the decision changes where the transistors' own search
 would end. The row compares the model's trimmed slope with the transistors'
 at the model's word and at their own word, and gives the larger error. Both
 slopes are the step of out from the rising edge of light to the strobe in the
-last acquisition. Parameters from the model bench at each corner
-(``signoff sim signoff/logread.toml model --corner CORNER``, written to
-doc/records/parameters.csv by ``make records``):
+last acquisition.
+
+The committed files are compared with the whole column's transistors at each
+corner by the model_check bench, on the top level's netlist and where no fit
+looked:
+
+* column levels at 3, 5, 15, 40, 200 and 700 pA and 2.5, 20, 65, 150, 200
+  and 300 nA, between the sweep's points and half a decade beyond its ends,
+  in decades of the slope from 1 nA to 10 nA of the same run;
+* the stage's gain through the top level's gain pins at words 3, 6, 15, 19,
+  23 and 31 and at every single-bit word, with the column forced in 50 mV
+  steps;
+* the comparator's decision at word 16 with the amplified step 0.25 % of the
+  reference below and above the model's flip point, about twice the flip
+  point's sigma under mismatch.
+
+Parameters of the committed files:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 10 12 12 26
+   :widths: 12 10 10 10 9 9 10 30
 
    * - Corner
      - A (V)
      - B (mV/dec)
      - C (pA)
+     - D (mV)
      - TAU_1NA (us)
      - GAIN_ZERO
      - GAIN_BIT0 to GAIN_BIT4
    * - tt
-     - 1.1410
-     - 69.009
-     - 1.06
+     - 1.1297
+     - 67.814
+     - 0.105
+     - 5.21
      - 3.19
      - 1.1906
      - 0.0215, 0.0428, 0.0854, 0.1704, 0.3390
    * - ss_cold
-     - 1.1028
-     - 60.126
-     - 0.0001
+     - 1.1081
+     - 60.692
+     - 0
+     - -2.33
      - 3.29
      - 1.1898
      - 0.0214, 0.0428, 0.0853, 0.1703, 0.3390
    * - ff_hot
-     - 1.1656
-     - 79.144
-     - 2.09
+     - 1.1526
+     - 77.761
+     - 1.05
+     - 5.88
      - 3.19
      - 1.1903
      - 0.0215, 0.0429, 0.0855, 0.1704, 0.3387
 
 FLIP_PCT is 0.775 % at tt, 0.825 % at ss_cold and 0.725 % at ff_hot. At
 0 C the dark term C falls to the bottom of the fit's range, so the column
-follows a pure logarithm there. The model leaves out the supply, the pixel's
-noise, the stage's settling and offset, and mismatch.
+follows the logarithm with its bright term alone there, and D is negative
+because the amplifier runs short of headroom at the bright end. The model
+leaves out the supply, the pixel's noise, the stage's settling and offset,
+and mismatch.
 
 Controller implementation
 -------------------------
