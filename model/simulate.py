@@ -3,8 +3,6 @@ import os
 import subprocess
 from pathlib import Path
 
-import fit
-
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 SOURCES = sorted((ROOT / "model").glob("*.sv")) + [ROOT / "rtl" / "trim_ctrl.sv"]
@@ -61,7 +59,3 @@ def icarus(top, parameters, work, tag=None):
     command += [f"-P{top}.{key}={value!r}" for key, value in parameters.items()]
     run(command + [str(path) for path in SOURCES], f"{tag}_compile.log", work)
     return run(["vvp", "-n", str(image)], f"{tag}.log", work)
-
-
-def figures(text, names):
-    return fit.read_figures(text, names)
