@@ -13,6 +13,7 @@ module logic_tb;
   localparam real    GAIN_BIT3 = 8.0 * GAIN_UNIT;
   localparam real    GAIN_BIT4 = 16.0 * GAIN_UNIT;
   localparam real    C         = 1.0e-12;
+  localparam real    TAU_1NA   = 2.0e-6;
   localparam real    REFERENCE = (1.0 - 0.9) * (1.0 + 0.8 / 100.0);
   localparam [11:0]  RESET_LEVELS = 12'b1100_10000_000;
 
@@ -21,7 +22,7 @@ module logic_tb;
   // first edge after reset counts as held through reset.
   localparam time STARTUP = 60us;
 
-  `define COLUMN_GAIN .GAIN_ZERO(GAIN_ZERO), .GAIN_UNIT(GAIN_UNIT), .GAIN_BIT0(GAIN_BIT0), \
+  `define COLUMN .C(C), .TAU_1NA(TAU_1NA), .GAIN_ZERO(GAIN_ZERO), .GAIN_BIT0(GAIN_BIT0), \
     .GAIN_BIT1(GAIN_BIT1), .GAIN_BIT2(GAIN_BIT2), .GAIN_BIT3(GAIN_BIT3), .GAIN_BIT4(GAIN_BIT4)
 
   logic clk = 1'b0;
@@ -110,6 +111,34 @@ module logic_tb;
           outputs === RESET_LEVELS);
   endtask
 
+  // Every output must be known at every clock edge once reset has been applied.
+  // Each block reports its first unknown edge, and every unknown bit is counted.
+  task automatic watch(input string name, input logic [11:0] outputs, inout bit reported);
+    integer unknown;
+    unknown = 0;
+    for (integer index = 0; index < 12; index++)
+      if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown++;
+    unknown_outputs += unknown;
+    if (unknown > 0 && !reported) begin
+      reported = 1'b1;
+      $display("FAIL %s: %0d outputs unknown at a clock edge at %0t ns, %b", name, unknown, $time,
+               outputs);
+    end
+  endtask
+
+  // A reset held from time 0 takes effect at the first clock edge, so checks begin
+  // at the edge after the first one that finds rst_n low. The reduction finds an
+  // unknown bit cheaply, and watch then counts them.
+  `define WATCH(clock) \
+    bit reset_seen = 1'b0; \
+    bit unknown_reported = 1'b0; \
+    always @(clock) begin \
+      if (reset_seen && ^{az, azc, cmp_clk, light, gain, busy, done, range_error} === 1'bx) \
+        watch($sformatf("%m"), {az, azc, cmp_clk, light, gain, busy, done, range_error}, \
+              unknown_reported); \
+      if (rst_n === 1'b0) reset_seen = 1'b1; \
+    end
+
   // trims over the slope spread, both ends just outside the gain range
   for (genvar index = 0; index < 14; index++) begin : spread
     localparam real B = index == 0 ? 0.0543 : index == 13 ? 0.085 :
@@ -123,7 +152,8 @@ module logic_tb;
     integer     length;
     string      name;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -155,7 +185,8 @@ module logic_tb;
     integer     length;
     string      name;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES), .HELD(HELD)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES), .HELD(HELD)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -194,7 +225,8 @@ module logic_tb;
     integer     cycle = 0;
     integer     pulses = 0;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -227,7 +259,8 @@ module logic_tb;
     real        slope_mv_dec;
     integer     length;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -281,7 +314,8 @@ module logic_tb;
     integer     length;
     string      name;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES), .WRONG(WRONG)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES), .WRONG(WRONG)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -317,7 +351,8 @@ module logic_tb;
     integer     length;
     string      name;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES), .WRONG_READ(WRONG_READ)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES), .WRONG_READ(WRONG_READ)) unit (.*);
+    `WATCH(clk)
 
     initial begin
       running++;
@@ -349,7 +384,8 @@ module logic_tb;
     integer     changes = 0;
     bit         watching = 1'b0;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
+    `WATCH(clk)
 
     always @(az, azc, cmp_clk, light, gain, busy, done, range_error) if (watching) changes++;
 
@@ -401,7 +437,8 @@ module logic_tb;
     integer     changes = 0;
     bit         watching = 1'b0;
 
-    logic_unit #(.B(B), `COLUMN_GAIN, .VOTES(VOTES)) unit (.*);
+    logic_unit #(.B(B), `COLUMN, .VOTES(VOTES)) unit (.*);
+    `WATCH(clk)
 
     always @(az, azc, cmp_clk, light, gain, busy, done, range_error) if (watching) changes++;
 
@@ -441,6 +478,7 @@ module logic_tb;
     integer     seed = 23;
 
     trim_ctrl #(.VOTES(VOTES)) controller (.*);
+    `WATCH(clk)
 
     always @(az, azc, cmp_clk, light, gain, busy, done, range_error) if (watching) changes++;
 
@@ -475,6 +513,7 @@ module logic_tb;
       .az(az), .azc(azc), .cmp_clk(cmp_clk), .light(light), .gain(gain),
       .busy(busy), .done(done), .range_error(range_error)
     );
+    `WATCH(clock)
 
     initial begin
       running++;
