@@ -484,14 +484,25 @@ this commit that covers each.
        +0.011 mV on the schematic. sn ran 249 um on the outermost met3 trunk,
        68 um of it beside smp_refb, and carried 126 fF to vss.
      - high
-     - @L1_FIX@
+     - The stage is redrawn along the column. sn runs from the OTA's input
+       pair, which sits right below the array, on one met2 track between
+       vss tracks and then on met4 only, through the array's column gaps
+       and a spine at its foot. No smp line runs beside it (extracted
+       coupling to the smp lines is zero, to az_e and az_eb under 0.1 fF),
+       and sn carries 60 fF to vss in place of 126 fF. The changeover on
+       the new extraction is @CHG@ at most, against 3.05 mV
+       referred to the column on the old extraction in the same bench.
      - changeover bench (row changeover, at most 0.3 mV referred to the
        column) on the extracted stage at every corner
    * - L2
      - The drawn stage was 107 um by 279 um, with devices and capacitors on
        15 % of its area, so it could not sit in a column.
      - high
-     - @L2_FIX@
+     - The stage is stacked along the column, 39.9 um wide and 223.85 um
+       long (8,932 um2 against 29,867 um2): the OTA under its two 27 um
+       compensation plates, the input pair and the sn spine, the array
+       of 5 by 29 places in its ring of dummies with the bottom-plate
+       tracks on met1 beneath the units, and the switches on top.
      - azstage.width_um (row stage_width, at most 40 um) in
        signoff/azstage.toml
    * - L3
@@ -500,7 +511,14 @@ this commit that covers each.
        was 1.246 % extracted against 1.409 %, and ip, fp and drv carried
        241 to 431 fF, 286 fF and 167 fF against 30, 26 and 3 fF estimated.
      - high
-     - @L3_FIX@
+     - Every active unit has the same neighbours and its top plate reaches
+       sn by the same strap, so the extracted coupling to sn per unit is
+       0.884 fF to 0.905 fF over the seven capacitors. Bit lines never
+       cross sn, and vss lies between the ip and fp tracks, which now
+       couple by 20.7 fF (76 fF before), mostly between neighbouring
+       plates in the array. ip, fp and drv carry 283, 223 and 154 fF of
+       wiring in all, and the column bench takes the stage's input from
+       the extraction.
      - gain bench (row gain_step) on the extracted stage at every corner,
        in both configurations; column bench (row column_settling)
    * - L4
@@ -508,7 +526,13 @@ this commit that covers each.
        cascodes without dummies, and nothing checked placement, since LVS
        merges parallel units.
      - medium
-     - @L4_FIX@
+     - The NMOS mirror is split ABBA with dummies, the PMOS sources LRRL
+       three times with dummies, the cascodes have dummies, and the input
+       pair stays ABBA on a shared tail. layout/centroids.py traces each
+       unit's bottom-plate net through the drawn metal and vias of the
+       GDS and prints the largest distance of any capacitor's centroid
+       from the array's centre (0.0000 um), with tests on small layouts
+       of known answer, a swapped unit and missing or garbled files.
      - centroid bench (row array_centroids) and the planted fault
        array_units_swapped, which LVS passes and that row catches
    * - L5
@@ -516,26 +540,53 @@ this commit that covers each.
        forced through the trim's own points and its settling fitted at the
        trim's own instant, so a dark term 1000 times too large read 0.05 %.
      - high
-     - @L5_FIX@
-     - @L5_COVER@
+     - The pixel is fitted by least squares over the whole sweep as
+       A + B log10(C + iph) + D sqrt(iph / 100 nA), because the plain
+       logarithm let C take the bend of the bright decade and missed
+       0.08 decade at 3 pA. The residual is printed. The model_check bench
+       compares the committed model with the whole column's transistors
+       at column levels between and beyond the sweep's points, at gains
+       of words no fit used, and at decisions either side of the flip
+       point. Rerun on the model side alone against the transistors'
+       printout at tt, a dark term 1000 times too large reads 1.52 decade
+       there, and a flip point three times too large gives one
+       disagreement.
+       The dark settling is still fitted at the trim's own instant, which
+       is left open.
+     - model_check bench (rows model_level, model_gain,
+       model_decision) at every corner; model bench (fit_residual_dec)
    * - L6
      - The crossed gain bits were caught at tt and ff_hot only, because the
        trimmed word at ss_cold (23) holds both bits.
      - medium
-     - @L6_FIX@
-     - @L6_COVER@
+     - The gain at every single-bit word, read through the top level's
+       gain pins, is compared with the model, so the crossed bits miss
+       by 3.43 % at every corner.
+     - the planted fault gain_bits_crossed, aimed at row model_gain
    * - L7
      - The model shipped with placeholder defaults (the column at -0.12 V at
        10 pA), and its fitted values existed only in a run folder.
      - medium
-     - @L7_FIX@
-     - @L7_COVER@
+     - The model bench writes one parameter file per corner
+       (model/params), committed with its generator, and a chip
+       simulation passes the corner's file as the instance's parameter
+       list. The modules' defaults are the tt values, and a row holds the
+       fresh fit within 0.1 % of the committed file.
+     - model bench (row model_params) at every corner; unit test of the
+       defaults against the tt file
    * - L8
      - tb/logic.sh exited 0 with 42 failures and 18 unknown outputs, and
        sampled unknown outputs at about ten instants.
      - medium
-     - @L8_FIX@
-     - @L8_COVER@
+     - The bench checks all twelve outputs at every clock edge after
+       reset, and tb/logic.sh exits non-zero on any failure or unknown
+       output (9 failures under the planted majority fault, 42 failures
+       and 3995 unknown samples with the light register's reset removed).
+       signoff counts a command that exits non-zero as giving no value,
+       so its bench runs the script with --figures, which exits zero once
+       the bench has run and prints both counts.
+     - logic bench (rows logic_bench, logic_reset); unit test that runs
+       tb/logic.sh on a clean copy and on a copy with the majority fault
    * - L9
      - The datasheet gave no tolerance for what the tester holds, no error
        budget of the trim, nothing on word 0's range_error or on how the
@@ -612,8 +663,12 @@ concern parts of the drawn column that follow it and stay open here.
        was copied from the comparator bench, and the planned reads lay on
        the fitted sweep.
      - high
-     - @P4_FIX@
-     - @P4_COVER@
+     - As L5. The compared levels lie off the sweep's points and up to
+       half a decade beyond its ends, the gains are read at words 3, 6,
+       15, 19, 23 and 31 and at the single-bit words through the top
+       level, and the decisions are taken 0.25 % either side of the
+       model's flip point, about twice its sigma.
+     - model_check bench (rows model_level, model_gain, model_decision)
    * - P5
      - Halving on the latch's split voltage still needs 8 to 10 transients
        for each of 33 runs, because the split is linear only within a few
