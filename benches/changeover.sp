@@ -1,7 +1,7 @@
 changeover: absolute read with the column held at vref_col, against the same read without the changeover
 .include $ROOT/cells/azstage.spice
 .include $ROOT/cells/buffer.spice
-.param absm=1 b0=0 b1=0 b2=0 b3=0 b4=0 level=0.6
+.param absm=1 b0=0 b1=0 b2=0 b3=0 b4=0 level=0.6 apart=0
 * the error sought is a few tenths of a millivolt at out, so the tolerance is tight
 .options reltol=1e-5
 
@@ -18,7 +18,7 @@ rvrefcol vref_col_s vref_col 1k
 cvrefcol vref_col 0 5p
 
 * column held at vref_col through the auto-zero and the changeover, then stepped up by 20 mV for the gain
-vcol col_s 0 pwl(0 {level} 6u {level} 6.02u {level+0.02})
+vcol col_s 0 pwl(0 {level+apart} 6u {level+apart} 6.02u {level+apart+0.02})
 rcol col_s col 10k
 * wire and idle pixels only, since the stage brings its own input
 ccol col 0 0.8p
@@ -55,6 +55,7 @@ cload out 0 2p
 set num_threads=1
 save v(out) v(col)
 set worst_text = 0
+set worst_read = 0
 foreach word 0 31
   let bit0 = $word - 2*floor($word/2)
   let bit1 = floor($word/2) - 2*floor($word/4)
@@ -104,9 +105,30 @@ foreach word 0 31
     if error gt $worst_text
       set worst_text = "$&error"
     end
+    set normal_text = "$&out_read"
+    destroy all
+
+    * absolute read with col 0.15 V above vref_col, against vref - G (col - vref_col)
+    alterparam absm=1
+    alterparam apart=0.15
+    reset
+    tran 2n 6u
+    let out_read = -1
+    meas tran out_read find v(out) at=5.9u
+    if out_read lt 0
+      echo "changeover: a level was not measured at word $word"
+      quit 1
+    end
+    let error = 1000*abs((out_read - $normal_text)/$gain_text + 0.15)
+    echo "read_word{$word}_at{$level}_mv = $&error"
+    if error gt $worst_read
+      set worst_read = "$&error"
+    end
+    alterparam apart=0
     destroy all
   end
 end
 echo "changeover_mv = $worst_text"
+echo "abs_read_err_mv = $worst_read"
 .endc
 .end
