@@ -468,6 +468,10 @@ looked:
   reference below and above the model's flip point, about twice the flip
   point's sigma under mismatch.
 
+The model is checked from 3 pA to 300 nA only. Beyond 300 nA the D term is
+not bounded by any run, and at ss_cold, where D is negative, the modelled
+level turns over near 50 uA.
+
 Parameters of the committed files:
 
 .. list-table::

@@ -676,3 +676,104 @@ concern parts of the drawn column that follow it and stay open here.
      - high
      - @P5_FIX@
      - @P5_COVER@
+
+Review of the drawn stage, the model's checks and the CI cost
+-------------------------------------------------------------
+
+The drawn stage, the model's new term and checks, the logic bench's exit
+and the plan for the CI cost changed the plan. A reviewer who saw only the
+specification and the changed plan worked cases through them with small
+ngspice decks and Python scripts of its own, on a representative pixel of
+its own where the plan gave no netlist. Its findings follow, with what the
+runs of this commit show. It also recomputed the array's counts and
+centroids, the unit and compensation capacitances, the MIM spacings at the
+5 um by 3.6 um pitch, the gain range with the extracted coupling and the
+bits' superposition under finite OTA gain, and those held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - G1
+     - The changeover row holds col at vref_col, so ip sits at the same
+       voltage whichever way the plates switch, and a slip that moves the
+       plates to col before the summing node opens reads 0 mV where a real
+       read would be 0.2 V wrong at the column.
+     - medium
+     - The changeover bench also reads with col 0.15 V above vref_col and
+       compares out with vref - G (col - vref_col), G measured in the same
+       run. The error is @ABSREAD@ at most.
+     - changeover bench (row abs_read) at every corner
+   * - G2
+     - By the plan's own figure of about half a CPU-minute an acquisition,
+       the trims, the 30 mismatch trims and the gain row's 13 acquisitions
+       add up to about 140 CPU-minutes before any other bench.
+     - high
+     - @G2_FIX@
+     - @G2_COVER@
+   * - G3
+     - A flip point placed where the second preamplifier's output
+       difference crosses zero leaves out the StrongARM's own offset, which
+       a 10 mV threshold shift in one latch device moves by 10 mV over the
+       preamplifiers' gain.
+     - medium
+     - @G3_FIX@
+     - cmp_decide with 30 samples (row flip_sigma)
+   * - G4
+     - ngspice's default gmin of 1 pS leaks about 0.6 pA out of pd, which
+       the fit would fold into C.
+     - medium
+     - None needed. Every deck that holds a pixel, the model bench's and
+       model_check's among them, sets gmin to 1e-15 (Design notes, Leakage
+       at the dark end).
+     - lin, model and model_check benches
+   * - G5
+     - In the reviewer's own pixel the residual 22 us after the step from
+       10 nA to 1 nA was -75 nV, below the simulator's accuracy, so a time
+       constant fitted there is meaningless.
+     - low
+     - Not the case in this pixel, whose residual there is 0.10 % of the
+       step at tt and 0.13 % at ss_cold (tens of microvolts). The dark
+       settling is still first order and fitted at that one instant, which
+       stays open under L5.
+     - model bench (dark_residual_pct, settling_pct)
+   * - G6
+     - D is negative at ss_cold (-2.3 mV), so the model turns over near
+       50 uA, and the square-root term there stands for some compression
+       at the top of the range rather than the feedback device's bend.
+     - low
+     - None in this work. The model is checked up to 300 nA at every
+       corner, three times the specification's range, and the Datasheet
+       gives 3 pA to 300 nA as the model's range. The cause at ss_cold was
+       not traced.
+     - model_check bench (row model_level, 150 to 300 nA points)
+   * - G7
+     - A relative check of C against the committed file is ill-conditioned,
+       since 1 uV on the sweep moves C by 0.2 % to 0.7 % and C can sit at
+       zero.
+     - low
+     - The parameter row already compares C against C + 10 pA and D
+       against B, so a C near zero does not divide by zero. The model's
+       levels themselves are held by model_level.
+     - model bench (row model_params)
+   * - G8
+     - A synchronous-reset slip leaves outputs unknown from the fall of
+       rst_n to the next clock edge, and a bench that checks only at clock
+       edges counts none.
+     - low
+     - None in this work. The controller's reset is asynchronous, and the
+       bench starts its checks at the first edge that finds rst_n low.
+       A check 1 ns after the fall of rst_n is left open.
+     - logic bench (row logic_reset)
+   * - G9
+     - Icarus 13 returns 1 from $isunknown of a concatenation whose bits are
+       all known.
+     - low
+     - Already avoided. Both controller benches test every output bit on
+       its own, and their comments say why.
+     - logic bench; trim_ctrl's Icarus bench
