@@ -2,7 +2,9 @@ comparator decision against the trim reference step
 .include $ROOT/cells/comparator.spice
 
 .param estep=0
-.options reltol=1e-5 chgtol=1e-18
+* the flip point needs a tight tolerance, and a chgtol of 1e-16 moves it by
+* less than 0.0001 % of the step against 1e-18 in a fifth less time
+.options reltol=1e-5 chgtol=1e-16
 
 * supply and bias
 vsup vsrc 0 {vdd}
@@ -59,27 +61,39 @@ cl_q q 0 10f
 
 .control
 set num_threads=1
-save v(q) v(vsrc) i(vsup) v(xcmp.xcore.sa_p) v(xcmp.xcore.sa_m)
+save v(q) v(vsrc) i(vsup) v(xcmp.out2p) v(xcmp.out2m) v(xcmp.xcore.sa_p) v(xcmp.xcore.sa_m)
 set failures = 0
-set decision_errors = 0
-set decisions = ( )
-set found = 0
-set previous_e = -0.12
+set runs = 0
+set ones_at = ( )
+set zeros_at = ( )
 
-* the four cases, expected 1 1 1 0 with the search centred at +0.8 %
-set cases = ( -0.015 -0.005 0.005 0.015 )
-foreach e $cases
+* preamplifier line
+* The second preamplifier's output difference just before the strobe is linear
+* in the step over this span, while the latch there has long regenerated, so two
+* runs either side of the designed centring give a first estimate of the flip
+* point. Both run on through the latch's reset to show the decision held, and
+* at a looser tolerance, since they only place the latch runs. A reset restores
+* the deck's own tolerance, so the option follows it.
+set wide = ( 0 0.016 )
+set preamp = ( )
+foreach e $wide
   alterparam estep = $e
   reset
-  tran 1n 3.9u 0 2n
+  option reltol=1e-4
+  tran 1n 3.85u 0 2n
+  let runs = $runs + 1
+  set runs = "$&runs"
   let supply = v(vsrc)[0]
+  let preamp_out = v(xcmp.out2p) - v(xcmp.out2m)
+  let difference = 99
   let q_strobe = -1
   let q_held = -1
+  meas tran difference find preamp_out at=3.499u
   meas tran q_strobe find v(q) at=3.65u
   meas tran q_held find v(q) at=3.85u
   let bad = 0
-  if q_strobe lt 0 | q_held lt 0
-    echo "error: q not measured at estep $e"
+  if difference = 99 | q_strobe lt 0 | q_held lt 0
+    echo "error: preamplifier or q not measured at estep $e"
     let bad = 1
   end
   if abs(q_strobe - supply/2) lt 0.4*supply
@@ -92,134 +106,229 @@ foreach e $cases
   end
   let failures = $failures + bad
   set failures = "$&failures"
-  let decision = q_strobe gt supply/2
-  let wrong = $decision_errors + abs(decision - ($e lt 0.008))
-  set decision_errors = "$&wrong"
-  set decisions = ( $decisions $&decision )
-  if decision = 0 & $found = 0
-    set low = $previous_e
-    set high = $e
-    set found = 1
+  if q_strobe gt supply/2
+    set ones_at = ( $ones_at $e )
+  else
+    set zeros_at = ( $zeros_at $e )
   end
-  set previous_e = $e
-  if $e = -0.015
+  set preamp = ( $preamp "$&difference" )
+  if $e = 0
     meas tran idd_reset avg i(vsup) from=3.75u to=3.85u
     let idd = -idd_reset*1e6
     set idd_ua = "$&idd"
   end
 end
-
-* bracket of the flip point
-* Mismatch can move the flip point well outside the four cases, so the bracket
-* widens to plus or minus 12 % of the step when the cases do not change.
-if $found = 0
-  set low = 0.015
-  set high = 0.12
+let slope = ($preamp[2] - $preamp[1])/($wide[2] - $wide[1])
+let preamp_zero = $wide[1] - $preamp[1]/slope
+if slope ge 0
+  echo "error: the preamplifier output does not fall with the step"
+  let failures = $failures + 1
+  set failures = "$&failures"
+  let preamp_zero = 0.008
 end
-set low_decision = 1
-set high_decision = 0
-if $low = -0.12 | $high = 0.12
-  foreach e $low $high
-    if $e = -0.12 | $e = 0.12
-      alterparam estep = $e
-      reset
-      tran 1n 3.66u 0 2n
-      let supply = v(vsrc)[0]
-      let q_strobe = -1
-      meas tran q_strobe find v(q) at=3.65u
-      if q_strobe lt 0 | abs(q_strobe - supply/2) lt 0.4*supply
-        echo "error: no clean decision at estep $e"
-        let failures = $failures + 1
-        set failures = "$&failures"
+set preamp_zero = "$&preamp_zero"
+
+* latch offset
+* Near its flip point the latch's split grows from the moment its common level
+* falls through half the supply, and at the flip point it stays put, because a
+* part of the split (about 10 mV under mismatch) does not regenerate. So the
+* flip point is the zero of the split's growth over the next 0.1 ns, which is
+* linear within about 0.03 % of the step and continuous from sample to sample,
+* while the split itself has its zero up to 0.01 % away. Two runs 0.03 % either
+* side of the preamplifier's zero place it. Where the growth's zero lies
+* farther out, the split's own zero, linear over a wider span, sets the next
+* run, which is paired with the nearer of the last two.
+set spread = 0.0003
+let next = $preamp_zero - $spread
+set next = "$&next"
+set latch_runs = 0
+set e_new = 0
+set s_new = 0
+set g_new = 0
+set zero = 0
+set usable = 0
+set searching = 1
+while $searching = 1
+  alterparam estep = $next
+  reset
+  tran 1n 3.66u 0 2n
+  let runs = $runs + 1
+  set runs = "$&runs"
+  let latch_runs = $latch_runs + 1
+  set latch_runs = "$&latch_runs"
+  let supply = v(vsrc)[0]
+  let q_strobe = -1
+  meas tran q_strobe find v(q) at=3.65u
+  if q_strobe lt 0 | abs(q_strobe - supply/2) lt 0.4*supply
+    echo "error: no clean decision at estep $next"
+    let failures = $failures + 1
+    set failures = "$&failures"
+  end
+  let sa_common = (v(xcmp.xcore.sa_p) + v(xcmp.xcore.sa_m))/2
+  let sa_split = v(xcmp.xcore.sa_p) - v(xcmp.xcore.sa_m)
+  let half = supply/2
+  let t_common = 0
+  meas tran t_common when sa_common=$&half fall=1 td=3.5u
+  let split_early = 0
+  let split_late = 0
+  if t_common gt 3.5e-6
+    let t_late = t_common + 1e-10
+    meas tran split_early find sa_split at=$&t_common
+    meas tran split_late find sa_split at=$&t_late
+  else
+    echo "error: latch common level not found at estep $next"
+    let failures = $failures + 1
+    set failures = "$&failures"
+  end
+  let growth = split_late - split_early
+  echo "search at $next: q $&q_strobe, latch split $&split_early V, growth $&growth V"
+  if q_strobe gt supply/2
+    set ones_at = ( $ones_at $next )
+  else
+    set zeros_at = ( $zeros_at $next )
+  end
+
+  * zeros of the growth and of the split, from this run and the one kept
+  set e_old = $e_new
+  set s_old = $s_new
+  set g_old = $g_new
+  set e_new = $next
+  set s_new = "$&split_early"
+  set g_new = "$&growth"
+  set searching = 0
+  if $latch_runs = 1
+    let next = $preamp_zero + $spread
+    set next = "$&next"
+    set searching = 1
+  else
+    let gap = $e_new - $e_old
+    let growth_slope = ($g_new - $g_old)/gap
+    let split_slope = ($s_new - $s_old)/gap
+    set usable = 0
+    if growth_slope lt 0
+      let zero = $e_new - $g_new/growth_slope
+      set zero = "$&zero"
+      if (abs($zero - $e_old) le 2*$spread) & (abs($zero - $e_new) le 2*$spread)
+        set usable = 1
       end
-      let decision = q_strobe gt supply/2
-      if $e = -0.12
-        set low_decision = "$&decision"
-      else
-        set high_decision = "$&decision"
+    end
+    if $usable = 0 & $latch_runs lt 6 & split_slope lt 0
+      let split_zero = $e_new - $s_new/split_slope
+      if abs(split_zero - $e_old) lt abs(split_zero - $e_new)
+        set e_new = $e_old
+        set s_new = $s_old
+        set g_new = $g_old
       end
+      set next = "$&split_zero"
+      set searching = 1
     end
   end
 end
 
-* flip point by bisection
-* Each run keeps the latch's output difference at the moment its common level
-* falls through half the supply. Near the flip point the latch is still linear
-* there, so the last two runs are interpolated to its zero, which keeps the
-* figure continuous for the sigma of a mismatch run. Where the set-reset side
-* decides against that early difference, the zero falls outside the bracket,
-* and the bisection goes on to 0.0001 % instead.
-set e_last = 0
-set split_last = 0
-set e_before = 1
-set split_before = 0
-if $low_decision = 0 | $high_decision = 1
-  echo "error: no change of decision from -12 % to +12 %"
-  set flip_pct = 99
-  let failures = $failures + 1
-  set failures = "$&failures"
-else
-  let keep_going = 1
-  while keep_going
+* flip point
+* The latch's late offset moves the output's own flip point up to about
+* 0.002 % from the growth's zero, so decisions within 0.005 % of it are not
+* judged. Where the growth gives no zero, or the set-reset latch decides against
+* the latch farther out, the flip point of q is bisected between its decisions.
+set band = 0.00005
+set flip = $zero
+set wrong = 0
+foreach e $ones_at
+  if $e gt $flip + $band
+    set wrong = 1
+  end
+end
+foreach e $zeros_at
+  if $e lt $flip - $band
+    set wrong = 1
+  end
+end
+if $usable = 0 | $wrong = 1
+  echo "note: growth zero not used, flip point of q bisected"
+  set band = 0
+  set low = -1
+  set high = 1
+  foreach e $ones_at
+    if $e gt $low
+      set low = $e
+    end
+  end
+  foreach e $zeros_at
+    if $e lt $high
+      set high = $e
+    end
+  end
+  set bisections = 0
+  let width = $high - $low
+  while (width gt 1e-6) & ($bisections lt 16) & ($low lt $high)
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam estep = $middle
     reset
     tran 1n 3.66u 0 2n
+    let runs = $runs + 1
+    set runs = "$&runs"
+    let bisections = $bisections + 1
+    set bisections = "$&bisections"
     let supply = v(vsrc)[0]
     let q_strobe = -1
     meas tran q_strobe find v(q) at=3.65u
     if q_strobe lt 0 | abs(q_strobe - supply/2) lt 0.4*supply
-      echo "error: no clean decision in the search"
+      echo "error: no clean decision at estep $middle"
       let failures = $failures + 1
       set failures = "$&failures"
     end
-    let sa_common = (v(xcmp.xcore.sa_p) + v(xcmp.xcore.sa_m))/2
-    let sa_split = v(xcmp.xcore.sa_p) - v(xcmp.xcore.sa_m)
-    let half = supply/2
-    let t_common = 0
-    meas tran t_common when sa_common=$&half fall=1 td=3.5u
-    let split = 0
-    if t_common gt 3.5e-6
-      meas tran split find sa_split at=$&t_common
-    end
-    echo "search at $middle: q $&q_strobe, latch split $&split V"
-    set e_before = $e_last
-    set split_before = $split_last
-    set e_last = $middle
-    set split_last = "$&split"
+    echo "bisection at $middle: q $&q_strobe"
     if q_strobe gt supply/2
       set low = $middle
+      set ones_at = ( $ones_at $middle )
     else
       set high = $middle
+      set zeros_at = ( $zeros_at $middle )
     end
     let width = $high - $low
-    let usable = 0
-    let slope = ($split_last - $split_before)/($e_last - $e_before)
-    if slope lt 0
-      let zero = $e_last - $split_last/slope
-      if abs(zero - ($low + $high)/2) lt width
-        let usable = 1
-      end
-    end
-    let keep_going = (width gt 1e-4) | ((usable eq 0) & (width gt 1e-6))
   end
-  let flip = 50*($low + $high)
-  if usable
-    let flip = 100*zero
-  else
-    echo "note: latch split zero outside the bracket, flip point taken at its middle"
+  let flip = ($low + $high)/2
+  set flip = "$&flip"
+  if $low ge $high | $low = -1 | $high = 1
+    echo "error: no change of decision around the flip point"
+    let failures = $failures + 1
+    set failures = "$&failures"
+    set flip = 0.99
   end
-  set flip_pct = "$&flip"
 end
 
-echo "q_minus_1p5 = $decisions[1]"
-echo "q_minus_0p5 = $decisions[2]"
-echo "q_plus_0p5 = $decisions[3]"
-echo "q_plus_1p5 = $decisions[4]"
+* every decision on its side of the flip point
+set decision_errors = 0
+foreach e $ones_at
+  if $e gt $flip + $band
+    let decision_errors = $decision_errors + 1
+    set decision_errors = "$&decision_errors"
+  end
+end
+foreach e $zeros_at
+  if $e lt $flip - $band
+    let decision_errors = $decision_errors + 1
+    set decision_errors = "$&decision_errors"
+  end
+end
+if $#ones_at = 0 | $#zeros_at = 0
+  echo "error: every decision on one side"
+  let failures = $failures + 1
+  set failures = "$&failures"
+end
+
+let flip_pct = 100*$flip
+let preamp_zero_pct = 100*$preamp_zero
+let latch_offset_pct = flip_pct - preamp_zero_pct
+echo "decided 1 at $ones_at, 0 at $zeros_at"
 echo "decision_errors = $decision_errors"
-echo "cmp_flip_pct = $flip_pct"
+echo "preamp_zero_pct = $&preamp_zero_pct"
+echo "latch_offset_pct = $&latch_offset_pct"
+echo "cmp_flip_pct = $&flip_pct"
+echo "search_runs = $runs"
 echo "idd_ua = $idd_ua"
 echo "measure_failures = $failures"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -2,7 +2,9 @@ model parameters of the comparator
 .include $ROOT/cells/comparator.spice
 
 .param estep=0
-.options reltol=1e-5 chgtol=1e-18
+* the flip point needs a tight tolerance, and a chgtol of 1e-16 moves it by
+* less than 0.0001 % of the step against 1e-18 in a fifth less time
+.options reltol=1e-5 chgtol=1e-16
 
 * supply and bias
 vsup vsrc 0 {vdd}
@@ -35,12 +37,6 @@ rth th_src vth 1k
 vtl tl_src 0 0.65
 rtl tl_src vtl 1k
 
-* timestep limit
-* These 300 pulses into a resistor only force time points every 10 ps through the
-* first 3 ns of the strobe, where the latch regenerates.
-vbreak breaks 0 pulse(0 1m 3.5u 2p 2p 3p 10p 300)
-rbreak breaks 0 1k
-
 xph az azc absmode az_e az_eb az_d az_db amp ampb smp_col smp_colb smp_ref smp_refb azc_e azc_eb azc_d azc_db cmp cmpb vdd 0 phases
 xcmp sig vth vtl azc_e azc_eb azc_d azc_db cmp cmpb clk q ib vdd 0 comparator
 
@@ -59,35 +55,113 @@ cl_q q 0 10f
 
 .control
 set num_threads=1
-save v(q) v(vsrc)
+save v(q) v(vsrc) v(xcmp.out2p) v(xcmp.out2m) v(xcmp.xcore.sa_p) v(xcmp.xcore.sa_m)
 
-* flip point by bisection of the signal step between 0 and +1.6 % of the reference
-set low = 0
-set high = 0.016
-foreach pass 1 2 3 4 5
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alterparam estep = $middle
+* preamplifier line
+* The second preamplifier's output difference just before the strobe is linear
+* in the step from 0 to +1.6 %, and its zero gives a first estimate, for which
+* a looser tolerance serves. A reset restores the deck's own, so the option
+* follows it.
+set wide = ( 0 0.016 )
+set preamp = ( )
+foreach e $wide
+  alterparam estep = $e
+  reset
+  option reltol=1e-4
+  tran 1n 3.51u 0 2n
+  let preamp_out = v(xcmp.out2p) - v(xcmp.out2m)
+  let difference = 99
+  meas tran difference find preamp_out at=3.499u
+  if difference = 99
+    echo "model comparator: preamplifier not measured at $e"
+    quit 1
+  end
+  set preamp = ( $preamp "$&difference" )
+end
+let slope = ($preamp[2] - $preamp[1])/($wide[2] - $wide[1])
+if slope ge 0
+  echo "model comparator: the preamplifier output does not fall with the step"
+  quit 1
+end
+let preamp_zero = $wide[1] - $preamp[1]/slope
+
+* latch offset
+* At the flip point the latch's split stops growing after its common level falls
+* through half the supply, so the zero of the growth over the next 0.1 ns, from
+* two runs 0.03 % either side of the preamplifier's zero, places the flip point.
+* A zero farther out is run again with the nearer run, up to six runs in all.
+set spread = 0.0003
+let next = preamp_zero - $spread
+set next = "$&next"
+set preamp_zero = "$&preamp_zero"
+set latch_runs = 0
+set e_new = 0
+set g_new = 0
+set searching = 1
+while $searching = 1
+  alterparam estep = $next
   reset
   tran 1n 3.66u 0 2n
+  let latch_runs = $latch_runs + 1
+  set latch_runs = "$&latch_runs"
   let supply = v(vsrc)[0]
   let q_strobe = -1
   meas tran q_strobe find v(q) at=3.65u
   if q_strobe lt 0 | abs(q_strobe - supply/2) lt 0.4*supply
-    echo "model comparator: no clean decision at $middle"
+    echo "model comparator: no clean decision at $next"
     quit 1
   end
-  if q_strobe gt supply/2
-    set low = $middle
+  let sa_common = (v(xcmp.xcore.sa_p) + v(xcmp.xcore.sa_m))/2
+  let sa_split = v(xcmp.xcore.sa_p) - v(xcmp.xcore.sa_m)
+  let half = supply/2
+  let t_common = 0
+  meas tran t_common when sa_common=$&half fall=1 td=3.5u
+  if t_common le 3.5e-6
+    echo "model comparator: latch common level not found at $next"
+    quit 1
+  end
+  let t_late = t_common + 1e-10
+  meas tran split_early find sa_split at=$&t_common
+  meas tran split_late find sa_split at=$&t_late
+  let growth = split_late - split_early
+  if (q_strobe gt supply/2) ne (growth gt 0)
+    echo "model comparator: the decision at $next goes against the latch"
+    quit 1
+  end
+
+  set e_old = $e_new
+  set g_old = $g_new
+  set e_new = $next
+  set g_new = "$&growth"
+  set searching = 0
+  if $latch_runs = 1
+    let next = $preamp_zero + $spread
+    set next = "$&next"
+    set searching = 1
   else
-    set high = $middle
+    let slope = ($g_new - $g_old)/($e_new - $e_old)
+    if slope ge 0
+      echo "model comparator: the latch's growth does not fall with the step"
+      quit 1
+    end
+    let zero = $e_new - $g_new/slope
+    set zero = "$&zero"
+    if (abs($zero - $e_old) gt 2*$spread) | (abs($zero - $e_new) gt 2*$spread)
+      if $latch_runs ge 6
+        echo "model comparator: no flip point within six latch runs"
+        quit 1
+      end
+      if abs($zero - $e_old) lt abs($zero - $e_new)
+        set e_new = $e_old
+        set g_new = $g_old
+      end
+      set next = $zero
+      set searching = 1
+    end
   end
 end
-if $low = 0 | $high = 0.016
-  echo "model comparator: flip point outside 0 to 1.6 %"
-  quit 1
-end
-let flip = 50*($low + $high)
+let flip = 100*$zero
 echo "flip_pct = $&flip"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end
