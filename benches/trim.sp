@@ -5,6 +5,10 @@ logread column production trim with trim_ctrl in d_cosim
 
 .include $ROOT/benches/column_env.inc
 
+* waveforms written for the datasheet's record when record is 1
+.param record=0
+vrecord record 0 {record}
+
 * photocurrent of 1 nA, or 10 nA while light is high
 bphoto pd 0 i = 1n + 9n * v(light) / {vdd}
 
@@ -13,12 +17,18 @@ vabs absmode_source 0 0
 rabs absmode_source absmode 1k
 
 * clock, reset and start
-vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+* The 1 MHz clock is an event-driven oscillator that reaches only the
+* controller, because an analog pulse restarts the time step of the whole
+* column at each of its 424 edges.
+vclk_rate clk_rate 0 1
+aclk clk_rate clk_d clock
+.model clock d_osc(cntl_array=[0 2] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0
++ rise_delay=2n fall_delay=2n)
 vrst rst_n 0 pwl(0 0 1.2u 0 1.202u {vdd})
 vstart start 0 pwl(0 0 2.2u 0 2.202u {vdd} 3.2u {vdd} 3.202u 0)
 
 * trim controller, in Icarus
-ain [cmp_out start rst_n clk] [cmp_d start_d rst_d clk_d] bridge_in
+ain [cmp_out start rst_n] [cmp_d start_d rst_d] bridge_in
 adut [cmp_d start_d rst_d clk_d]
 + [error_d done_d busy_d light_d cmp_clk_d azc_d az_d g4_d g3_d g2_d g1_d g0_d] controller
 aout [error_d done_d busy_d light_d cmp_clk_d azc_d az_d g4_d g3_d g2_d g1_d g0_d]
@@ -46,7 +56,11 @@ set num_threads=1
 option gmin=1e-15
 option method=gear
 save v(out) v(col) v(light) v(cmp_clk) v(done) v(range_error) v(g0) v(g1) v(g2) v(g3) v(g4) v(cmp_out) v(az) v(azc)
-tran 20n 212u
++ v(record)
+tran 100n 212u
+if v(record)[0] gt 0.5
+  wrdata trim_wave.txt v(g4) v(g3) v(g2) v(g1) v(g0) v(light) v(cmp_clk) v(out) v(cmp_out)
+end
 
 * verification read: the sixth acquisition, at the final word
 meas tran out_dark find v(out) when v(light)=0.9 rise=6
@@ -66,5 +80,6 @@ let slope_mv_dec = (out_dark - out_bright) * 1000
 let code = (b0 gt 0.9) + 2 * (b1 gt 0.9) + 4 * (b2 gt 0.9) + 8 * (b3 gt 0.9) + 16 * (b4 gt 0.9)
 let range_error = error_end gt 0.9
 print slope_mv_dec code range_error
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end
