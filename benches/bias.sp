@@ -40,5 +40,6 @@ let sink_ua = current[length(current) - 1] * 1e6
 let sink_drop_pct = (current[length(current) - 1] - current[0]) / current[length(current) - 1] * 100
 let sink_mid_v = v(xsink.mid1)[0]
 print sink_ua sink_drop_pct sink_mid_v
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -198,5 +198,6 @@ echo "ugf_mhz = $&ugf_p_mhz"
 echo "loop_gain_db = $&dc_m"
 echo "loop_gain_db = $&dc_p"
 echo "cm_loop_peak_db = $&cm_peak"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -80,5 +80,6 @@ echo "settle_err_mv = $&error_to_dark"
 echo "settle_err_mv = $&error_to_bright"
 echo "level_a_v = $level_a"
 echo "level_b_v = $level_b"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -85,6 +85,7 @@ while code < 32
   meas tran col_after find v(col) at=5u
   let gain = -(out_after - out_before)/(col_after - col_before)
   set gain_text = "$&gain"
+  echo "gain at word $&code: $gain_text"
   destroy all
   let gain = $gain_text
   if code = 0
@@ -99,5 +100,6 @@ while code < 32
   let previous = gain
   let code = code + 1
 end
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

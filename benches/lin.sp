@@ -38,5 +38,10 @@ let vpd_bright_v = v(pd)[last]
 let pixel_supply_ua = i(vpixel)[0] * 1e6
 let amp_gain = (vo_bright_v - vo_dark_v) / (vpd_dark_v - vpd_bright_v)
 print vo_dark_v vo_bright_v vpd_dark_v vpd_bright_v pixel_supply_ua amp_gain
+
+* five decades from 1 pA for the datasheet, against decades above 10 pA
+dc vdecades -1 4 0.05
+wrdata lin_wide.txt v(near)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

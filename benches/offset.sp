@@ -123,5 +123,6 @@ end
 * the worst of the three words, with its sign
 echo "vos_after_mv = $worst_after_text"
 echo "vos_before_mv = $worst_before_text"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

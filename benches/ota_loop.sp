@@ -130,5 +130,6 @@ while mode < 3
   destroy all
   let mode = mode + 1
 end
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

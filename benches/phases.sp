@@ -140,5 +140,6 @@ echo "measure_failures = $&failures"
 if failures gt 0
   quit 1
 end
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -74,5 +74,6 @@ foreach current 10p 100p 1n 10n 100n
     print natural_mhz q loop_pm_deg
   end
 end
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

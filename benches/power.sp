@@ -43,5 +43,6 @@ meas tran supply_current avg i(vsupply) from=2u to=36u
 meas tran supply_volts find v(vdd_source) at=1u
 let supply_uw = -supply_current * supply_volts * 1e6
 print supply_uw
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

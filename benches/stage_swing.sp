@@ -79,5 +79,6 @@ echo "out_min_v = $&out_min_v"
 echo "drv_max_v = $&drv_max_v"
 echo "swing_err_mv = $&swing_err_mv"
 print gain out_ideal
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

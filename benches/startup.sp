@@ -41,5 +41,6 @@ let outside = abs(v(near) - final) gt 5m
 let t_settle_us = vecmax(outside * time) / 1u
 let col_settled_v = final
 print t_settle_us col_settled_v
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

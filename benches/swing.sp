@@ -92,5 +92,6 @@ let sink_margin_mv = (out_bright_v - 0.2) * 1000
 echo "code = $code"
 echo "col_dark_v = $col_dark"
 print drv_az az_error_mv out_dark_v out_bright_v sink_margin_mv
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -232,5 +232,6 @@ let sigma_decision_uv = sigma_decision * 1e6
 print step_mv stage_gain plate_ratio preamp_gain
 print stage_sample_uv column_uv comparator_release_uv comparator_strobe_uv sigma_decision_uv
 print noise_decision_pct vote9_3sigma_pct
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -83,3 +83,7 @@ echo "routing: $drc DRC violations, $antennas nets with antenna violations"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "route_violations = $((drc + antennas))"
+
+# cpu time, read back by scripts/cpu_report.py
+times > "$work/times.txt"
+python3 scripts/cpu_report.py --command "$work/times.txt" || echo "flow: CPU time not read"

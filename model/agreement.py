@@ -137,6 +137,10 @@ def main():
     print(f"settling_pct = {(1 - reads[code][0] / settled) * 100:.4f}")
     print(f"slope_err_pct = {max(same_word, trimmed_error):.4f}")
 
+    # read back by scripts/cpu_report.py
+    times = os.times()
+    print(f"command cpu: {times.user + times.system + times.children_user + times.children_system:.2f} s")
+
 
 if __name__ == "__main__":
     try:

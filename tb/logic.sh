@@ -33,3 +33,7 @@ for figure in failures unknown_outputs; do
         exit 1
     fi
 done
+
+# cpu time, read back by scripts/cpu_report.py
+times > "$out/times.txt"
+python3 scripts/cpu_report.py --command "$out/times.txt" || echo "logic: CPU time not read"

@@ -44,5 +44,6 @@ if start_v lt 0 | end_v lt 0
 end
 let residual = (end_v - $dark_text) / (start_v - $dark_text)
 echo "dark_residual = $&residual"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -64,5 +64,6 @@ let read_decision = decision_v gt supply/2
 let slope_mv_dec = (out_dark - out_bright) * 1000
 echo "read_slope_mv_dec = $&slope_mv_dec"
 echo "read_decision = $&read_decision"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

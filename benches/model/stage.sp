@@ -82,5 +82,6 @@ foreach code 0 1 2 4 8 16 31
   let gain = -(out_after - out_before)/(col_after - col_before)
   echo "gain_word_$code = $&gain"
 end
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end
