@@ -6,7 +6,7 @@ CORNER ?= tt
 RTL := rtl/trim_ctrl.sv rtl/trim_cosim.sv
 MODEL := $(wildcard model/*.sv)
 
-.PHONY: all cosim model layout flow sim test unit logic crossings records plots clean
+.PHONY: all cosim model layout flow sim test unit logic crossings records transistor-records plots clean
 
 all: cosim model layout
 
@@ -49,6 +49,9 @@ test: all
 
 records: all
 	$(PYTHON) model/records.py
+
+transistor-records: all
+	$(PYTHON) benches/records.py
 
 plots:
 	$(PLOT_PYTHON) doc/plot_records.py

@@ -71,3 +71,62 @@ axes.set_ylabel("trims")
 axes.set_title("Trim at tt under decision noise (model)")
 axes.legend()
 save(figure, "trim_noise.png")
+
+# slope over temperature at the word of the 27 C trim
+figure, axes = plt.subplots(figsize=(6, 3.6))
+table = rows("slope_temperature.csv")
+for corner in CORNERS:
+    points = [row for row in table if row["corner"] == corner and row["bench"] == "read"]
+    axes.plot([float(row["temp_c"]) for row in points], [float(row["slope_mv_dec"]) for row in points],
+              marker="o", label=f"{corner} process and supply, word {points[0]['code']}")
+axes.axhspan(97, 103, color="0.9", zorder=0)
+axes.set_xlabel("temperature (C)")
+axes.set_ylabel("slope (mV/decade)")
+axes.set_title("Slope at the word of a 27 C trim (transistors, extracted stage)")
+axes.grid(True, linewidth=0.3)
+axes.legend(fontsize=8)
+save(figure, "slope_temperature.png")
+
+# column over five decades
+figure, axes = plt.subplots(figsize=(6, 3.6))
+table = rows("log_response.csv")
+for corner in CORNERS:
+    points = [row for row in table if row["corner"] == corner]
+    axes.semilogx([float(row["photocurrent_a"]) for row in points], [float(row["col_v"]) for row in points],
+                  label=corner)
+axes.axvspan(10e-12, 100e-9, color="0.93", zorder=0)
+axes.set_xlabel("photocurrent (A)")
+axes.set_ylabel("col (V)")
+axes.set_title("Column from 1 pA to 100 nA (transistors, schematic)")
+axes.grid(True, which="both", linewidth=0.3)
+axes.legend()
+save(figure, "log_response.png")
+
+# stage gain against the word
+figure, axes = plt.subplots(figsize=(6, 3.6))
+table = rows("gain_word.csv")
+axes.plot([int(row["code"]) for row in table], [float(row["gain"]) for row in table], marker=".")
+axes.set_xlabel("gain word")
+axes.set_ylabel("gain")
+axes.set_title("Stage gain at tt (transistors, extracted stage)")
+axes.grid(True, linewidth=0.3)
+save(figure, "gain_word.png")
+
+# one trim search
+table = rows("trim_search.csv")
+time = [float(row["time_us"]) for row in table]
+figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(7, 5.2),
+                                             gridspec_kw={"height_ratios": [1, 1.2, 1.6]})
+top.step(time, [int(row["code"]) for row in table], where="mid")
+top.set_ylabel("word")
+middle.step(time, [int(row["light"]) + 2.4 for row in table], where="mid", label="light")
+middle.step(time, [int(row["cmp_clk"]) + 1.2 for row in table], where="mid", label="cmp_clk")
+middle.step(time, [int(row["cmp_out"]) for row in table], where="mid", label="cmp_out")
+middle.set_yticks([0.5, 1.7, 2.9], ["cmp_out", "cmp_clk", "light"])
+bottom.plot(time, [float(row["out_v"]) for row in table])
+bottom.set_ylabel("out (V)")
+bottom.set_xlabel("time (us)")
+top.set_title("Trim search at tt (transistors, extracted stage)")
+for axes in (top, middle, bottom):
+    axes.grid(True, linewidth=0.3)
+save(figure, "trim_search.png")

@@ -1,0 +1,2 @@
+* The cells of bench trim
+* azstage, extracted by Magic
