@@ -37,12 +37,6 @@ rth th_src vth 1k
 vtl tl_src 0 0.65
 rtl tl_src vtl 1k
 
-* timestep limit
-* These 300 pulses into a resistor only force time points every 10 ps through the
-* first 3 ns of the strobe, where the latch regenerates.
-vbreak breaks 0 pulse(0 1m 3.5u 2p 2p 3p 10p 300)
-rbreak breaks 0 1k
-
 xph az azc absmode az_e az_eb az_d az_db amp ampb smp_col smp_colb smp_ref smp_refb azc_e azc_eb azc_d azc_db cmp cmpb vdd 0 phases
 xcmp sig vth vtl azc_e azc_eb azc_d azc_db cmp cmpb clk q ib vdd 0 comparator
 
@@ -92,7 +86,7 @@ foreach e $wide
   meas tran q_strobe find v(q) at=3.65u
   meas tran q_held find v(q) at=3.85u
   let bad = 0
-  if difference = 99 | q_strobe lt 0 | q_held lt 0
+  if difference = 99 | q_strobe lt -0.5 | q_held lt -0.5
     echo "error: preamplifier or q not measured at estep $e"
     let bad = 1
   end
@@ -135,9 +129,12 @@ set preamp_zero = "$&preamp_zero"
 * flip point is the zero of the split's growth over the next 0.1 ns, which is
 * linear within about 0.03 % of the step and continuous from sample to sample,
 * while the split itself has its zero up to 0.01 % away. Two runs 0.03 % either
-* side of the preamplifier's zero place it. Where the growth's zero lies
-* farther out, the split's own zero, linear over a wider span, sets the next
-* run, which is paired with the nearer of the last two.
+* side of the preamplifier's zero place it. At ss_cold the growth is no
+* longer odd 0.03 % from the flip point, which moves a zero taken from that pair
+* by about 0.001 %, so the zero is run again and paired with the nearer run, and
+* is taken once it lies within 0.005 % of the newest run. Where the growth's
+* zero lies farther out, the split's own zero, linear over a wider span, sets
+* the next run.
 set spread = 0.0003
 let next = $preamp_zero - $spread
 set next = "$&next"
@@ -159,7 +156,7 @@ while $searching = 1
   let supply = v(vsrc)[0]
   let q_strobe = -1
   meas tran q_strobe find v(q) at=3.65u
-  if q_strobe lt 0 | abs(q_strobe - supply/2) lt 0.4*supply
+  if q_strobe lt -0.5 | abs(q_strobe - supply/2) lt 0.4*supply
     echo "error: no clean decision at estep $next"
     let failures = $failures + 1
     set failures = "$&failures"
@@ -205,24 +202,41 @@ while $searching = 1
     let growth_slope = ($g_new - $g_old)/gap
     let split_slope = ($s_new - $s_old)/gap
     set usable = 0
+    set near = 0
     if growth_slope lt 0
       let zero = $e_new - $g_new/growth_slope
       set zero = "$&zero"
       if (abs($zero - $e_old) le 2*$spread) & (abs($zero - $e_new) le 2*$spread)
-        set usable = 1
+        set near = 1
+        if abs($zero - $e_new) le $spread/6
+          set usable = 1
+        end
       end
     end
-    if $usable = 0 & $latch_runs lt 6 & split_slope lt 0
-      let split_zero = $e_new - $s_new/split_slope
-      if abs(split_zero - $e_old) lt abs(split_zero - $e_new)
+    if $usable = 0 & $latch_runs lt 6
+      if $near = 1
+        set next = $zero
+      else
+        if split_slope ge 0
+          set next = 0
+        else
+          let split_zero = $e_new - $s_new/split_slope
+          set next = "$&split_zero"
+        end
+      end
+      if abs($next - $e_old) lt abs($next - $e_new)
         set e_new = $e_old
         set s_new = $s_old
         set g_new = $g_old
       end
-      set next = "$&split_zero"
-      set searching = 1
+      if split_slope lt 0 | $near = 1
+        set searching = 1
+      end
     end
   end
+end
+if $usable = 0 & $near = 1
+  set usable = 1
 end
 
 * flip point
@@ -273,7 +287,7 @@ if $usable = 0 | $wrong = 1
     let supply = v(vsrc)[0]
     let q_strobe = -1
     meas tran q_strobe find v(q) at=3.65u
-    if q_strobe lt 0 | abs(q_strobe - supply/2) lt 0.4*supply
+    if q_strobe lt -0.5 | abs(q_strobe - supply/2) lt 0.4*supply
       echo "error: no clean decision at estep $middle"
       let failures = $failures + 1
       set failures = "$&failures"

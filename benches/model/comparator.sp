@@ -89,7 +89,8 @@ let preamp_zero = $wide[1] - $preamp[1]/slope
 * At the flip point the latch's split stops growing after its common level falls
 * through half the supply, so the zero of the growth over the next 0.1 ns, from
 * two runs 0.03 % either side of the preamplifier's zero, places the flip point.
-* A zero farther out is run again with the nearer run, up to six runs in all.
+* The zero is run again with the nearer run, and taken once it lies within
+* 0.005 % of the newest run, up to six runs in all.
 set spread = 0.0003
 let next = preamp_zero - $spread
 set next = "$&next"
@@ -107,7 +108,7 @@ while $searching = 1
   let supply = v(vsrc)[0]
   let q_strobe = -1
   meas tran q_strobe find v(q) at=3.65u
-  if q_strobe lt 0 | abs(q_strobe - supply/2) lt 0.4*supply
+  if q_strobe lt -0.5 | abs(q_strobe - supply/2) lt 0.4*supply
     echo "model comparator: no clean decision at $next"
     quit 1
   end
@@ -146,7 +147,7 @@ while $searching = 1
     end
     let zero = $e_new - $g_new/slope
     set zero = "$&zero"
-    if (abs($zero - $e_old) gt 2*$spread) | (abs($zero - $e_new) gt 2*$spread)
+    if abs($zero - $e_new) gt $spread/6
       if $latch_runs ge 6
         echo "model comparator: no flip point within six latch runs"
         quit 1
