@@ -30,11 +30,14 @@ def bench_times(folder):
     if not folder.is_dir():
         raise ValueError(f"{folder}: no such folder")
     benches = {}
-    for log in sorted(folder.rglob("run.log")):
-        parts = log.relative_to(folder).parts
-        if len(parts) < 4 or parts[-4] != "spec":
+    # a deck's run writes run.log, and a command bench's run command.log
+    logs = {log.parent: log for log in folder.rglob("run.log")}
+    logs.update({log.parent: log for log in folder.rglob("command.log")})
+    for run, log in sorted(logs.items()):
+        parts = run.relative_to(folder).parts
+        if len(parts) < 3 or parts[-3] != "spec":
             continue
-        label = " ".join([folder.name, *parts[:-4], parts[-3]])
+        label = " ".join([folder.name, *parts[:-3], parts[-2]])
         seconds = run_seconds(log.read_text(errors="replace"), log)
         total, runs, unread = benches.get(label, (0.0, 0, 0))
         if seconds is None:
