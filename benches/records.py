@@ -177,7 +177,9 @@ def sampled(points, step):
 
 def trim_search():
     """One trim run at tt, its saved nodes sampled every 0.5 us."""
-    folder = only(sim(CONFIG, "trim", ["tt"], BUILD / "trim_wave", at="record=1"))
+    # the slope row's 27 C run and the corner's own are the same run at tt, and either serves
+    runs = sim(CONFIG, "trim", ["tt"], BUILD / "trim_wave", at="record=1")
+    folder = only({name: path for name, path in runs.items() if name.endswith("temp_27")})
     # wrdata repeats the time column before each vector
     points = table(folder / "trim_wave.txt", [0] + [2 * index + 1 for index in range(9)])
     rows = []
