@@ -7,7 +7,7 @@ RTL := rtl/trim_ctrl.sv rtl/trim_cosim.sv
 MODEL := $(wildcard model/*.sv)
 PARAM_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all cosim model layout flow sim test unit logic params params-install crossings records plots clean
+.PHONY: all cosim model layout flow sim test unit logic params params-install crossings records transistor-records plots clean
 
 all: cosim model layout
 
@@ -61,6 +61,9 @@ test: all
 
 records: all
 	$(PYTHON) model/records.py
+
+transistor-records: all
+	$(PYTHON) benches/records.py
 
 plots:
 	$(PLOT_PYTHON) doc/plot_records.py

@@ -115,6 +115,10 @@ def main():
                            f"install {generated} with make params")
     print(f"params_diff_pct = {params.difference_pct(parameters, params.read(committed)):.5f}")
 
+    # read back by scripts/cpu_report.py
+    times = os.times()
+    print(f"command cpu: {times.user + times.system + times.children_user + times.children_system:.2f} s")
+
 
 if __name__ == "__main__":
     try:

@@ -45,6 +45,10 @@ for figure in failures unknown_outputs; do
     fi
 done
 
+# cpu time, read back by scripts/cpu_report.py
+times > "$out/times.txt"
+python3 scripts/cpu_report.py --command "$out/times.txt" || echo "logic: CPU time not read"
+
 [ "$figures_only" -eq 1 ] && exit 0
 
 failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
