@@ -130,5 +130,6 @@ foreach word 0 31
 end
 echo "changeover_mv = $worst_text"
 echo "abs_read_err_mv = $worst_read"
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -444,7 +444,10 @@ from runs already made.
      - the stage with its buffer and 2 pF at word 0 and at each single-bit
        word, with their sum checked at word 31
    * - FLIP_PCT
-     - bisection of the comparator's flip point over 0 to 1.6 %
+     - the comparator's flip point at word 16: two runs place the zero of
+       the second preamplifier's output difference at the strobe, and runs
+       either side of it the zero of the growth of the latch's split, which
+       includes the latch's own offset
 
 The model then trims itself in Icarus with trim_ctrl, and the whole column
 on the transistors gives its decision and slope at the model's word and at
@@ -492,29 +495,29 @@ Parameters of the committed files:
      - 0.105
      - 5.21
      - 3.19
-     - 1.1906
-     - 0.0215, 0.0428, 0.0854, 0.1704, 0.3390
+     - 1.1833
+     - 0.0212, 0.0423, 0.0847, 0.1691, 0.3383
    * - ss_cold
      - 1.1081
      - 60.692
      - 0
      - -2.33
      - 3.29
-     - 1.1898
-     - 0.0214, 0.0428, 0.0853, 0.1703, 0.3390
+     - 1.1837
+     - 0.0212, 0.0423, 0.0847, 0.1692, 0.3385
    * - ff_hot
      - 1.1526
      - 77.761
      - 1.05
      - 5.88
      - 3.19
-     - 1.1903
-     - 0.0215, 0.0429, 0.0855, 0.1704, 0.3387
+     - 1.1815
+     - 0.0211, 0.0422, 0.0846, 0.1689, 0.3379
 
-FLIP_PCT is 0.775 % at tt, 0.825 % at ss_cold and 0.725 % at ff_hot. At
+FLIP_PCT is 0.787 % at tt, 0.829 % at ss_cold and 0.737 % at ff_hot. At
 0 C the dark term C falls to the bottom of the fit's range, so the column
-follows the logarithm with its bright term alone there, and D is negative
-because the amplifier runs short of headroom at the bright end. The model
+follows the logarithm with its bright term alone there, and D comes out
+negative; the cause of the negative D was not traced (Design review, G6). The model
 leaves out the supply, the pixel's noise, the stage's settling and offset,
 and mismatch.
 
@@ -533,9 +536,40 @@ Routing has no DRC or antenna violation.
 Plots
 -----
 
-The plots are drawn by doc/plot_records.py from the model's records in
-doc/records, which ``make records`` writes from model runs at the
-parameters above.
+The plots are drawn by doc/plot_records.py (``make plots``) from the
+records in doc/records. ``make records`` writes the model's records from
+model runs at the parameters above, and ``make transistor-records``
+(benches/records.py) writes the transistors' records from ``signoff sim``
+runs of this commit without mismatch samples, with the auto-zero stage
+extracted wherever a run holds it. Each record names its bench, corner and
+run, and whether the run held the schematic or the extracted stage.
+
+.. image:: slope_temperature.png
+
+Slope after a trim at 27 C, read from 0 C to 70 C at the trimmed word, at
+each corner's process and supply (transistors, extracted stage). The trim
+bench at 27 C gives the word (13 at tt, 15 at ss, 12 at ff) and the slope
+at 27 C; the read bench of the column at that word gives the slope at 0 C,
+27 C and 70 C: 91.76, 100.53 and 114.34 mV/decade at tt, 90.19, 100.10 and
+115.03 at ss, 91.12, 99.76 and 113.39 at ff. The slope follows absolute
+temperature, so a word trimmed at 27 C holds the 3 % row only near 27 C.
+The shaded band is 97 to 103 mV/decade.
+
+.. image:: log_response.png
+
+The column's level from 1 pA to 100 nA at each corner (lin bench,
+transistors, schematic; the column holds no part of the stage).
+
+.. image:: gain_word.png
+
+The stage's gain at every word at tt (gain bench, transistors, extracted
+stage): 1.1833 at word 0 to 1.8389 at word 31.
+
+.. image:: trim_search.png
+
+One trim search at tt, 27 C (trim bench with record=1, transistors,
+extracted stage): the word, light, the strobe, the decision and out, taken
+every 0.5 us. The search runs 16, 8, 12, 14, 13 and ends at word 13.
 
 .. image:: transfer.png
 

@@ -269,6 +269,16 @@ Loop bench with an extracted stage
   switch near 0.3 GOhm, with its pole far below the crossing. The margins
   moved by less than 0.1 degree against the old bench on the schematic.
 
+Summing node beside a clock
+  The first drawn stage, 107 um by 279 um, ran sn 249 um along the outermost
+  met3 trunk, 68 um of it beside smp_refb. In the changeover bench (col at
+  vref_col, the input plates switched from vref_col to col after auto-zero)
+  that extraction moved out by 3.05 mV referred to the column at tt, against
+  0.011 mV on the schematic. The stage was redrawn as a column 39.9 um wide:
+  the OTA's input pair sits below the array, sn runs on one met2 track
+  between vss tracks and then on met4 alone, and no smp line runs beside it.
+  The same bench reads 0.00054 mV at tt on the new extraction.
+
 Real-number model
 -----------------
 
@@ -305,9 +315,85 @@ Comparison at the model's word alone
   22 and the transistors at 23, 1.1 % apart in trimmed slope.
 
 CPU time
-  A model bench run takes about 2 minutes of CPU at each corner, most of it in
+  A model bench run took about 2 minutes of CPU at each corner, most of it in
   the comparator's five bisection runs (about 100 s). The walk adds one whole
-  column read of about 14 s when the model's word is right.
+  column read of about 14 s when the model's word is right. With the flip
+  point placed from the preamplifier's line and the latch's growth (Searches,
+  below), ``make params`` runs the bench at the three corners in 82 s of
+  wall time and 4.0 CPU-minutes in all.
+
+Dark end of the fit
+  With the pixel fitted by least squares over the whole sweep, as a review
+  asked (the two-point fit above looked only at the trim photocurrents), a
+  fit of A + B log10(C + iph) alone missed the column by 0.08 decade at
+  3 pA, below the sweep, because its three terms also had to follow the bend
+  of the bright decade. The model takes a fourth term D sqrt(iph / 100 nA)
+  for that bend, and the check from 3 pA to 300 nA, where no fit looked,
+  holds within 0.009 decade (model_check at the three CI corners).
+  At ss_cold D comes out slightly negative (-0.0023); its cause was not
+  traced.
+
+Words one apart from the transistors
+  At ss_cold and ff_hot the model's trim ended one word away from the
+  transistors' in the first model_check runs. Both targets there lie within
+  0.09 % of a word boundary, which is below the model's gain error, so the
+  word alone cannot judge the model. The check compares the gain at each word
+  and the decision at each side of the flip point instead.
+
+Bench that exits on failure
+  tb/logic.sh exits non-zero on any failure or unknown output. signoff takes
+  no value from a command that exits non-zero, so a planted fault that made
+  the bench fail would read as a crashed bench and not as a caught fault.
+  signoff's bench runs it with --figures, which exits 0 once the bench has
+  printed its figures, and the figures are judged as rows.
+
+Searches
+--------
+
+Bisection of the flip point
+  cmp_decide halved the step between two decisions until the bracket was
+  0.002 % wide, 9 to 13 transients a mismatch sample and about 228 s of CPU
+  each at tt, 101 of the 182 CPU-minutes of CI. The latch's split at the
+  strobe is linear only within a few tenths of a percent of the flip point,
+  so a secant on it does not converge faster. The second preamplifier's
+  output difference just before the strobe is linear over the whole bracket,
+  so two runs place a first estimate, and two runs 0.03 % either side of it
+  place the zero of the latch split's growth over the next 0.1 ns, which
+  includes the StrongARM's own offset. A sample now takes 5 to 7 transients
+  and about 40 s of CPU.
+
+Zero of the split against zero of its growth
+  The split itself has its zero up to 0.01 % away from the flip point under
+  mismatch, because about 10 mV of it does not regenerate; the zero of its
+  growth lay 0.009 % nearer the bisected flip point at tt. At ss_cold the
+  growth is no longer odd 0.03 % from the flip point, which moved a zero
+  taken from one pair by about 0.001 %, so the zero is run again with the
+  nearer run until it lies within 0.005 % of the newest run.
+
+Slightly negative output
+  The search marked an unmeasured q with -1 and then took any negative value
+  as unmeasured, so a q of -17 nV after a clean low decision stopped a sample.
+  The sentinel is now compared against -0.5 V.
+
+Options after reset
+  The preamplifier runs use a looser tolerance. ngspice's reset restores the
+  deck's own .options, so the latch runs that followed silently ran at the
+  looser tolerance until the option was set again after each reset.
+
+Clock pulses in the trim
+  The trim bench's 1 MHz clock was an analog pulse that reached the whole
+  column, so each of its 424 edges restarted the time step of every node.
+  An event-driven oscillator now clocks only the controller, and a 100 ns
+  step limit keeps the acquisitions' edges; the run fell from 58 s to about
+  33 s of CPU at tt. A 500 ns limit was tried first and made d_cosim report
+  time running backwards.
+
+Trim run twice at tt
+  signoff runs the trim at tt and again at tt with temp=27 for the slope
+  row, the same run twice. The rows need both names, so the cost stays; it
+  is counted in the CPU table. ``signoff run --only faults`` also reruns
+  every bench before it plants a fault, so faults cannot be checked alone
+  while working.
 
 Controller and flow
 -------------------

@@ -174,6 +174,9 @@ def main(argv):
         print(f"the extracted netlist holds the same units on the same nets")
     print(f"units = {sum(n for n, _, _ in groups.values())}")
     print(f"offset_max_um = {worst:.4f}")
+    # read back by scripts/cpu_report.py
+    times = os.times()
+    print(f"command cpu: {times.user + times.system + times.children_user + times.children_system:.2f} s")
     return 0
 
 

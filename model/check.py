@@ -131,6 +131,10 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.5f}" if isinstance(value, float) else f"{name} = {value}")
 
+    # read back by scripts/cpu_report.py
+    times = os.times()
+    print(f"command cpu: {times.user + times.system + times.children_user + times.children_system:.2f} s")
+
 
 if __name__ == "__main__":
     try:

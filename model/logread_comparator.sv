@@ -3,7 +3,7 @@
 // The decision is 1 while the signal step since release is below the reference
 // step vth - vtl, enlarged by the flip point that centres the search.
 module logread_comparator #(
-  parameter real    FLIP_PCT = 0.775,
+  parameter real    FLIP_PCT = 0.786877,
   parameter real    OFFSET   = 0.0,
   parameter real    NOISE    = 0.0,
   parameter integer SEED     = 1

@@ -4,12 +4,12 @@
 // with G(word) = (C0 + sum of the set bits' capacitors) / Cf, written as GAIN_ZERO
 // plus GAIN_BITn for each set bit n.
 module logread_stage #(
-  parameter real GAIN_ZERO = 1.19061,
-  parameter real GAIN_BIT0 = 0.0215,
-  parameter real GAIN_BIT1 = 0.04282,
-  parameter real GAIN_BIT2 = 0.08544,
-  parameter real GAIN_BIT3 = 0.17038,
-  parameter real GAIN_BIT4 = 0.33896,
+  parameter real GAIN_ZERO = 1.18327,
+  parameter real GAIN_BIT0 = 0.02116,
+  parameter real GAIN_BIT1 = 0.04228,
+  parameter real GAIN_BIT2 = 0.08471,
+  parameter real GAIN_BIT3 = 0.1691,
+  parameter real GAIN_BIT4 = 0.33832,
   parameter real OFFSET    = 0.0,
   parameter real OUT_LOW   = 0.2,
   parameter real OUT_HIGH  = 1.3

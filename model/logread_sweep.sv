@@ -6,12 +6,12 @@ module logread_sweep #(
   parameter real    C         = 1.04544409e-13,
   parameter real    D         = 0.00521273945,
   parameter real    TAU_1NA   = 3.19293146e-06,
-  parameter real    GAIN_ZERO = 1.19061,
-  parameter real    GAIN_BIT0 = 0.0215,
-  parameter real    GAIN_BIT1 = 0.04282,
-  parameter real    GAIN_BIT2 = 0.08544,
-  parameter real    GAIN_BIT3 = 0.17038,
-  parameter real    GAIN_BIT4 = 0.33896,
+  parameter real    GAIN_ZERO = 1.18327,
+  parameter real    GAIN_BIT0 = 0.02116,
+  parameter real    GAIN_BIT1 = 0.04228,
+  parameter real    GAIN_BIT2 = 0.08471,
+  parameter real    GAIN_BIT3 = 0.1691,
+  parameter real    GAIN_BIT4 = 0.33832,
   parameter integer WORD      = 16,
   parameter integer POINTS    = 33
 );
