@@ -174,19 +174,19 @@ Characteristics
      - Source
    * - Slope after trim at 27 C
      - 97 to 103 mV/decade
-     - 99.71 (tt, word 12) to 100.68 (ss, word 15)
+     - 99.76 (ff, word 12) to 100.53 (tt, word 13); 100.10 (ss, word 15)
      - extracted stage
    * - Slope after trim, trimmed at 0 C and 70 C
      - 97 to 103 mV/decade
-     - 99.14 (ff_hot, word 3) to 100.83 (ss_cold, word 23)
+     - 100.05 (ff_hot, word 4) to 100.36 (ss_cold, word 23)
      - extracted stage
    * - Slope after trim, 30 mismatch samples at tt
      - 97 to 103 mV/decade
-     - 99.48 to 99.83
+     - 100.23 to 100.66
      - extracted stage
    * - Deviation from the log line, 10 pA to 100 nA
      - at most 0.1 decade
-     - 0.039 decade
+     - 0.039 decade (ff_hot)
      - schematic
    * - Pixel bandwidth at 1 nA
      - at least 20 kHz
@@ -198,27 +198,27 @@ Characteristics
      - schematic
    * - Column settling 2 us after row select, ss_cold
      - at most 1 mV
-     - 0.009 mV
+     - 0.011 mV
      - extracted stage
    * - Largest gain step between adjacent words
      - at most 2 %
-     - 1.81 %
+     - 1.79 % (ff_hot)
      - extracted stage
    * - Offset after auto-zero, sigma, referred to col
      - at most 1.5 mV
-     - 0.035 mV
+     - 0.045 mV (tt, 30 samples)
      - extracted stage
    * - Offset without auto-zero, sigma, referred to col
      -
-     - 6.8 mV
+     - 6.5 mV (tt, 30 samples)
      - extracted stage
    * - Supply power at tt
      - at most 110 uW
-     - 75.1 uW
+     - 75.2 uW
      - extracted stage
    * - Trimmed slope of the model against the transistors
      - at most 2 %
-     - 0.011 % (tt), 0.017 % (ss_cold), 0.006 % (ff_hot)
+     - 0.071 % (tt), 0.087 % (ss_cold), 0.093 % (ff_hot)
      - model and extracted stage
 
 Production trim
@@ -315,9 +315,12 @@ Tester levels and the trim's error budget
 The slope row allows 3 % after the trim. The comparator, the quantisation
 of the word, the settling of the acquisition and the noise of a nine-vote
 decision take the shares in the second table, so the tester's levels must
-stay within what is left. The trimmed slope follows vth - vtl one to one,
-and a light ratio r gives a step of B log10(r), so a ratio 1 % high leaves
-the trimmed slope 1/ln(10) = 0.43 % low.
+stay within what is left. The systematic shares add, and the two random
+ones, the flip point under mismatch and the decision noise, which are
+independent, add as the root of the sum of their squares at three sigma.
+The trimmed slope follows vth - vtl one to one, and a light ratio r gives a
+step of B log10(r), so a ratio 1 % high leaves the trimmed slope 1/ln(10) =
+0.43 % low.
 
 .. list-table::
    :header-rows: 1
@@ -329,11 +332,11 @@ the trimmed slope 1/ln(10) = 0.43 % low.
      - Effect on the trimmed slope
    * - vth - vtl
      - 100 mV
-     - @TOL_V@
+     - +-0.25 mV
      - one to one (0.25 mV is 0.25 %)
    * - light, ratio of the two levels
      - 10 (1 nA and 10 nA)
-     - @TOL_R@
+     - +-0.6 %
      - 0.43 % of slope per % of ratio, opposite in sign
    * - clk
      - 1 MHz
@@ -345,8 +348,10 @@ the trimmed slope 1/ln(10) = 0.43 % low.
    * - iref
      - 1 uA
      - +-10 %
-     - 99.83 mV/decade at 0.9 uA and 99.59 at 1.1 uA, against 99.71 at
-       1 uA, all at word 12 (trim bench at tt, @IREF_RUN@)
+     - 100.65 mV/decade at 0.9 uA and 100.40 at 1.1 uA, against 100.53
+       at 1 uA, all at word 13 (trim bench at tt on the extracted stage,
+       from a copy whose reference source takes a parameter, runs of this
+       commit; Design notes, section Tester tolerances)
 
 .. list-table::
    :header-rows: 1
@@ -356,27 +361,34 @@ the trimmed slope 1/ln(10) = 0.43 % low.
      - Worst case
      - Source
    * - Quantisation of the word
-     - @Q_SHARE@
-     - the search ends between the flip point less one gain step and the
-       flip point; the step is 1/(56 + word), 1.79 % at word 0 and 1.15 %
-       at word 31, and the flip point's mean is @FLIP_MEAN@ over the corners
+     - -1.05 % to +0.83 %
+     - the search ends between the flip point less one gain step and
+       the flip point; the step is 1/(56 + word), 1.79 % at word 0 and
+       1.15 % at word 31, and the flip point's mean is 0.737 % to
+       0.829 % over the corners
        (cmp_decide, row search_centring)
    * - Comparator flip point under mismatch
-     - @FLIP_3S@
-     - three sigma of 30 mismatch samples at tt (cmp_decide, row flip_sigma)
+     - 0.39 %
+     - three sigma of 30 mismatch samples at tt (cmp_decide, row
+       flip_sigma, 0.131 %)
    * - Noise of a nine-vote decision
-     - @NOISE@
-     - three sigma, an estimate from .noise (trim_noise, worst corner)
+     - 0.93 %
+     - three sigma, an estimate from .noise (trim_noise, ss_cold; 0.82 %
+       at ff_hot, 0.84 % at tt). With the flip point's share, 1.01 % as the
+       root of the sum of squares
    * - Settling of pixel, column and stage
-     - @SETTLE@
+     - 0.30 %
      - the transistors' trimmed read against the DC step times the stage
-       gain (model bench, settling_pct, worst corner)
+       gain is 0.079 % at worst (model bench, settling_pct, ff_hot) with
+       the 1 MHz clock; 0.30 % leaves room for a clock 10 % fast (first
+       table)
    * - Tester levels
-     - @TESTER@
-     - what is left, split as in the first table
+     - 0.64 %
+     - what is left, 3 % less 1.05 %, 1.01 % and 0.30 %: vth - vtl
+       0.25 %, the light ratio 0.26 %, iref 0.13 %
    * - Sum
      - 3 %
-     -
+     - 1.05 % + 1.01 % + 0.30 % + 0.64 %
 
 Real-number model
 -----------------
@@ -532,6 +544,51 @@ derate, the setup slack is 796 ns and the hold slack 0.22 ns, at the slow
 The fast view is 30 mV under the top of the supply range, and one nominal
 extraction serves both corners, so the derate is taken to cover both.
 Routing has no DRC or antenna violation.
+
+Drawn stage and the column budget
+---------------------------------
+
+The auto-zero stage is drawn as a column 39.9 um wide and 223.85 um long
+(layout/azstage.tcl), under the 40 um pitch of the column. Its extraction
+(Magic, capacitance only, this commit's ``signoff run signoff/azstage.toml``
+and the benches that hold the stage) gives the wiring that the rest of the
+column must budget for at the stage's pins and inner nodes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Net
+     - Wiring in all
+     - Of it to vss
+     - Note
+   * - sn
+     - 183 fF
+     - 60 fF
+     - to the units' top plates 0.884 fF to 0.905 fF a unit over the seven
+       capacitors; no clock line beside it
+   * - ip
+     - 283 fF
+     - 143 fF
+     - the input plates' node; 20.7 fF of it to fp
+   * - fp
+     - 223 fF
+     - 131 fF
+     - the feedback plate's node
+   * - drv
+     - 154 fF
+     - 138 fF
+     - the OTA's output to the buffer's gate
+   * - out
+     - 42 fF
+     - 16 fF
+     - the buffer's output inside the stage's wiring
+
+Every capacitor's centroid lies on the array's centre (0.0000 um, the
+array_centroids row, measured from the GDS by layout/centroids.py). The
+pins col, vref_col and vref see the plates' bottom through the input
+switches only, and the column bench takes the stage's input load from
+the extraction.
 
 Plots
 -----

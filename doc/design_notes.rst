@@ -14,7 +14,8 @@ transient) took about 53 s of CPU on one thread, against the 3 minutes that
 the plan allowed. It trimmed to word 12 and read 99.1 mV/decade. With the comparator centred (Search not centred, below), the same run ends at word 13 and reads 100.6 mV/decade.
 
 With the larger pixel loop and the two-stage comparator the same run takes
-about 106 s of CPU (``signoff sim signoff/logread.toml trim --corner tt -j 1``). In production trim_ctrl
+about 106 s of CPU (``signoff sim signoff/logread.toml trim --corner tt -j 1``),
+and 40 s in the CI run of this commit after the clock change (Searches, below). In production trim_ctrl
 decides each bit and the verification read by a majority of nine
 acquisitions, so a trim is 54 acquisitions of 34 us, or 1.84 ms for each
 column. The transistor runs use one acquisition a bit, because ngspice's
@@ -178,7 +179,7 @@ Comparator offset under mismatch
   stage keeps its offset divided by one plus its gain. Two auto-zeroed stages
   of gain about 9 now sit ahead of a latch with an 8/1 input pair and 2/0.3
   cross-coupled pairs, and the second stage stores the first stage's output.
-  The sigma is 0.130 % (cmp_decide, 30 samples, tt).
+  The sigma is 0.131 % (cmp_decide, 30 samples, tt).
 
 Centring plates
   With the signal halved by matched Cp plates, every plate's mismatch entered
@@ -278,6 +279,13 @@ Summing node beside a clock
   the OTA's input pair sits below the array, sn runs on one met2 track
   between vss tracks and then on met4 alone, and no smp line runs beside it.
   The same bench reads 0.00054 mV at tt on the new extraction.
+
+ip beside fp
+  In the first column floorplan the ip and fp tracks ran side by side under
+  the units, and the extraction put 76 fF between them, which couples the
+  column's step into the feedback plate. Each column's tracks now run fp,
+  vss, ip, then the bits, and ip couples to fp by 20.7 fF, mostly between
+  neighbouring plates in the array.
 
 Real-number model
 -----------------
@@ -385,7 +393,8 @@ Clock pulses in the trim
   column, so each of its 424 edges restarted the time step of every node.
   An event-driven oscillator now clocks only the controller, and a 100 ns
   step limit keeps the acquisitions' edges; the run fell from 58 s to about
-  33 s of CPU at tt. A 500 ns limit was tried first and made d_cosim report
+  33 s of CPU at tt when run alone, and took 38 s to 43 s in the CI run of
+  this commit, beside the other benches. A 500 ns limit was tried first and made d_cosim report
   time running backwards.
 
 Trim run twice at tt
@@ -419,10 +428,14 @@ Tester tolerances
 -----------------
 
 The trim bench was run at tt with iref at 0.9 uA and at 1.1 uA, from a copy
-of the bench whose reference source takes a parameter
-(``signoff sim signoff/logread.toml trim --corner tt --samples 0 --at
-iref=...``, the auto-zero stage of that commit extracted). Both trimmed to
-word 12, as at 1 uA, and read 99.83 and 99.59 mV/decade against 99.71. The
+of the bench and of its supply include, made under build/iref, whose
+reference source takes a parameter, and a copy of the column's
+configuration that names it (``signoff sim build/iref/logread.toml trim
+--corner tt --samples 0 --at iref=...``). On the first drawn stage both
+trimmed to word 12, as at 1 uA, and read 99.83 and 99.59 mV/decade against
+99.71. On the stage drawn as a column, extracted, both trim to word 13, as
+at 1 uA, and read 100.65 and 100.40 mV/decade against 100.53. The copies
+are not committed, since they differ from the bench in one line. The
 clock's tolerance in the Datasheet is computed from the model's dark time
 constant and was not simulated.
 
@@ -438,7 +451,8 @@ corners in a configuration that the script writes under build/: ss at 1.62 V
 and 0 C with low R and C, and ff at 1.98 V and 70 C with high R and C. Benches
 run without mismatch samples, except offset, whose sigma rows take two
 samples, so its figures there show only that the bench runs. Every row held
-at every crossing. The table gives the run of this commit.
+at every crossing. The table gives the run made with the first drawn stage,
+107 um wide, before the stage was drawn as a column.
 
 .. list-table::
    :header-rows: 1

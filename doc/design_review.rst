@@ -146,7 +146,7 @@ simulations of this commit show.
        drive their floating inputs directly and the signal input carries
        4.3 fF more to vss, so the flip point is +0.787 % at tt, +0.829 % at
        ss_cold and +0.737 % at ff_hot. The plates' mismatch is drawn in the
-       30 mismatch samples of the flip point, whose sigma is 0.130 %.
+       30 mismatch samples of the flip point, whose sigma is 0.131 %.
      - cmp_decide bench (rows search_centring and flip_sigma); trim bench
        (code)
    * - C4
@@ -226,10 +226,11 @@ Figures below are from the schematic unless the extracted stage is named.
        larger latch (input pair 8/1, cross-coupled pairs 2/0.3). The second
        stage stores the first stage's output, so the first stage's residual
        cancels and the latch's offset is divided by both gains. The flip
-       point's sigma is 0.130 % (30 samples, tt), from 0.522 % to 0.973 %.
-       The 30 mismatch trims read 99.48 to 99.83 mV/decade on the
-       extracted stage in the CI run, and 99.23 to 100.76 mV/decade on the
-       schematic stage before it was drawn.
+       point's sigma is 0.131 % (30 samples, tt), from 0.522 % to 0.973 %.
+       The 30 mismatch trims read 100.23 to 100.66 mV/decade on the stage
+       drawn as a column, extracted, in the CI run of this commit, 99.48 to
+       99.83 on the first drawn stage, and 99.23 to 100.76 on the schematic
+       stage before it was drawn.
      - cmp_decide with 30 samples (row flip_sigma); trim with 30 samples
        (row trim_mismatch); cmp_loop at every corner
    * - V3
@@ -331,7 +332,7 @@ plan gave none. Its findings follow, with what the runs of this commit show.
        injection is not stored.
      - low
      - None in this cut. The mismatch samples draw the switches' mismatch
-       too, and the flip point's sigma is 0.130 % against 0.23 %. A release
+       too, and the flip point's sigma is 0.131 % against 0.23 %. A release
        of the second stage one clock after the first would remove the term.
      - cmp_decide with 30 samples (row flip_sigma)
    * - D4
@@ -490,7 +491,7 @@ this commit that covers each.
        and a spine at its foot. No smp line runs beside it (extracted
        coupling to the smp lines is zero, to az_e and az_eb under 0.1 fF),
        and sn carries 60 fF to vss in place of 126 fF. The changeover on
-       the new extraction is @CHG@ at most, against 3.05 mV
+       the new extraction is 0.00054 mV (tt; 0.00022 mV at best over the three corners) at most, against 3.05 mV
        referred to the column on the old extraction in the same bench.
      - changeover bench (row changeover, at most 0.3 mV referred to the
        column) on the extracted stage at every corner
@@ -603,8 +604,23 @@ this commit that covers each.
        a 2-core machine would need about 100 of the 120 minutes that CI may
        run.
      - high
-     - @L10_FIX@
-     - @L10_COVER@
+     - The comparator benches place the flip point from the second
+       preamplifier's output difference at the strobe and the zero of the
+       latch split's growth (P5), in 4 to 7 transients a sample (30 to 56 s
+       of CPU at tt) against 9 to 13 (about 228 s). The trim bench clocks
+       only the controller, by an event-driven oscillator, with a 100 ns
+       step limit (58 s to about 33 s a run at tt alone, 38 s to 43 s
+       in the CI run). Every bench prints its
+       CPU time, and .ci/run prints each bench's and the whole run's
+       (scripts/cpu_report.py). The CI run of this commit took 75.7
+       CPU-minutes in all and 13.0 minutes on 8 cores, with every corner,
+       sample and row kept: cmp_decide 22.6, trim 23.4 (36 runs), changeover
+       4.1, model 4.0, offset 3.6, model_check 3.1, gain 3.0 and 2.8 in the
+       stage's configuration, the planted faults 3.0 and the rest under 2.1
+       each.
+     - the CPU table that .ci/run prints at the end of every run; not
+       run on a 2-core machine, where the same CPU time gives about 38
+       minutes at best
    * - L11
      - At ff, 1.98 V, 27 C the comparator's set-reset latch decided against
        the StrongARM's split in 7 of 11 mismatch samples.
@@ -674,8 +690,18 @@ concern parts of the drawn column that follow it and stay open here.
        for each of 33 runs, because the split is linear only within a few
        tenths of a percent of the flip point.
      - high
-     - @P5_FIX@
-     - @P5_COVER@
+     - Two runs at 0 % and 1.6 %, the ends of the old bracket, place the
+       zero of the preamplifier's line, and runs 0.03 % either side of it
+       the zero of the latch split's growth over 0.1 ns, rerun with the
+       nearer run until it lies within 0.005 % of the newest run. The issue
+       asked for three or four transients a sample; the CI run of this
+       commit took 4 to 7 (4 in 1, 5 in 16, 6 in 13, 7 in 3 of the 33
+       runs), because the growth is not odd far from the flip point at
+       ss_cold and under mismatch. q is bisected only where the growth
+       gives no zero or the set-reset latch decides against the StrongARM.
+     - cmp_decide (rows search_centring, flip_sigma with 30 samples),
+       which prints search_runs for each run; the new flip point against the
+       bisected one at tt: 0.786877 % against 0.78686 %
 
 Review of the drawn stage, the model's checks and the CI cost
 -------------------------------------------------------------
@@ -707,22 +733,30 @@ bits' superposition under finite OTA gain, and those held.
      - medium
      - The changeover bench also reads with col 0.15 V above vref_col and
        compares out with vref - G (col - vref_col), G measured in the same
-       run. The error is @ABSREAD@ at most.
+       run. The error is 0.128 mV (ss_cold; 0.069 mV at tt) at most.
      - changeover bench (row abs_read) at every corner
    * - G2
      - By the plan's own figure of about half a CPU-minute an acquisition,
        the trims, the 30 mismatch trims and the gain row's 13 acquisitions
        add up to about 140 CPU-minutes before any other bench.
      - high
-     - @G2_FIX@
-     - @G2_COVER@
+     - The trim runs take about 40 s of CPU each after the clock change
+       (L10), and the 36 trim runs of a CI run (three corners, tt again at
+       27 C for the slope row, 30 mismatch samples) took 23.4 CPU-minutes
+       in the CI run of this commit; the whole run took 75.7.
+     - the CPU table of .ci/run (L10)
    * - G3
      - A flip point placed where the second preamplifier's output
        difference crosses zero leaves out the StrongARM's own offset, which
        a 10 mV threshold shift in one latch device moves by 10 mV over the
        preamplifiers' gain.
      - medium
-     - @G3_FIX@
+     - The flip point is the zero of the growth of the StrongARM's own
+       split over 0.1 ns after its common level falls through half the
+       supply, which includes the latch's offset; the preamplifier's line
+       only places the latch runs. Where the growth gives no zero, or the
+       set-reset latch decides against the StrongARM, q is bisected between
+       its decisions.
      - cmp_decide with 30 samples (row flip_sigma)
    * - G4
      - ngspice's default gmin of 1 pS leaks about 0.6 pA out of pd, which
