@@ -526,12 +526,14 @@ Parameters of the committed files:
      - 1.1815
      - 0.0211, 0.0422, 0.0846, 0.1689, 0.3379
 
-FLIP_PCT is 0.787 % at tt, 0.829 % at ss_cold and 0.737 % at ff_hot. At
-0 C the dark term C falls to the bottom of the fit's range, so the column
+FLIP_PCT is 0.787 % at tt, 0.829 % at ss_cold and 0.737 % at ff_hot. At 0 C
+the dark term C falls to the bottom of the fit's range, so the column
 follows the logarithm with its bright term alone there, and D comes out
-negative; the cause of the negative D was not traced (Design review, G6). The model
-leaves out the supply, the pixel's noise, the stage's settling and offset,
-and mismatch.
+negative; the cause of the negative D was not traced (Design review, G6).
+The model leaves out the supply, the pixel's noise, the stage's settling
+and offset, and mismatch. Each file holds one corner's process, supply and
+temperature; at other conditions the model bench must make a file there
+(Design notes, section Crossings outside CI).
 
 Controller implementation
 -------------------------

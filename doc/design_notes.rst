@@ -450,9 +450,17 @@ crossings use ``--at`` on a CI corner. The passives crossings use two more
 corners in a configuration that the script writes under build/: ss at 1.62 V
 and 0 C with low R and C, and ff at 1.98 V and 70 C with high R and C. Benches
 run without mismatch samples, except offset, whose sigma rows take two
-samples, so its figures there show only that the bench runs. Every row held
-at every crossing. The table gives the run made with the first drawn stage,
-107 um wide, before the stage was drawn as a column.
+samples, so its figures there show only that the bench runs. The table
+gives the run of this commit, with the stage drawn as a column and extracted
+(35 CPU-minutes, 7.6 minutes on 8 cores). Every row of the specification
+and every row of the project's own held at every crossing, except the two
+rows that compare the model with a committed parameter file: a file holds
+one CI corner, and the model has no term for supply or temperature, so at
+a crossing the file of the corner it starts from reads model_params 3.4 %
+to 26 % and model_level 0.085 to 1.9 decade off, and at the two passives
+corners, which have no file, model_params, model_level, model_gain,
+model_decision and model_agreement give no value. A chip simulation away
+from the three corners needs a file made there by ``make params``.
 
 .. list-table::
    :header-rows: 1
@@ -464,11 +472,11 @@ at every crossing. The table gives the run made with the first drawn stage,
      - ss, low R and C
      - ff, high R and C
    * - Trim at the crossing (mV/dec, word)
-     - 99.37, 5
-     - 99.92, 4
-     - 99.81, 18
-     - 99.67, 22
-     - 100.48, 4
+     - 100.44, 6
+     - 99.18, 4
+     - 100.50, 19
+     - 100.28, 23
+     - 99.96, 4
    * - Linearity (decade)
      - 0.028
      - 0.036
@@ -488,61 +496,70 @@ at every crossing. The table gives the run made with the first drawn stage,
      - 522
      - 883
    * - Column settling (mV)
-     - 0.009
+     - 0.011
      - 0.004
      - 0.004
      - 0.008
      - 0.004
    * - Largest gain step (%)
-     - 1.80
-     - 1.81
-     - 1.81
-     - 1.81
-     - 1.80
+     - 1.79
+     - 1.79
+     - 1.79
+     - 1.79
+     - 1.79
    * - OTA and preamplifier margins (deg)
-     - 69.0; 94.7
-     - 68.1; 98.9
-     - 69.4; 97.7
-     - 67.4; 72.4
-     - 70.7; 101.0
+     - 69.5; 94.7
+     - 68.6; 98.9
+     - 69.7; 97.7
+     - 67.9; 72.4
+     - 71.1; 101.0
    * - Power (uW)
-     - 66.8
-     - 68.3
-     - 84.1
-     - 65.2
-     - 87.5
+     - 66.9
+     - 68.4
+     - 84.3
+     - 65.3
+     - 87.7
    * - Read margin above the sink (mV); auto-zero error (mV)
-     - 93.3; 0.36
-     - 89.8; 0.56
-     - 183.0; 0.54
-     - 182.3; 0.40
-     - 93.7; 0.52
+     - 98.6; 0.37
+     - 97.3; 0.53
+     - 190.7; 0.53
+     - 189.3; 0.40
+     - 99.5; 0.50
    * - Stage linearity (mV); smallest phase gap (ns)
-     - 0.77; 4.21
-     - 0.63; 3.36
-     - 0.24; 2.00
-     - 0.69; 4.08
-     - 0.38; 2.26
+     - 0.75; 4.21
+     - 0.55; 3.36
+     - 0.21; 2.00
+     - 0.62; 4.08
+     - 0.32; 2.26
    * - Flip point (%); trim noise (%)
      - 0.82; 0.81
      - 0.76; 0.83
      - 0.75; 0.90
-     - 0.77; 1.02
+     - 0.77; 1.01
      - 0.79; 0.74
-   * - Model against the transistors (%, word)
-     - 0.012, 5
-     - 0.002, 4
-     - 0.019, 18
-     - 0.027, 22
-     - 0.020, 4
+   * - Changeover (mV); absolute read (mV)
+     - 0.0003; 0.17
+     - 0.0003; 0.16
+     - 0.0005; 0.07
+     - 0.0003; 0.15
+     - 0.0004; 0.08
+   * - Model bench: trimmed slope against the transistors (%)
+     - 0.006
+     - 1.60
+     - 0.094
+     - no value
+     - no value
+   * - model_check: gain (%); decisions that disagree
+     - 0.016; 0
+     - 0.023; 0
+     - 0.019; 0
+     - no value
+     - no value
 
-The first pass of the trim_noise bench at the crossings crashed at two of
-them, because it still held the comparator inputs by the node names of the
-one-stage comparator. The bench was mended and run again at all five, and
-the table gives that run. The model bench was added after that run and was
-run alone at the five crossings with this commit's model. At each of them
-the model's word equals the transistors' own. Its words showed that three
-words of the trim row had been copied from the trims at 27 C of the same
-runs, while the slopes were those at the crossing's own temperature. The row
-now gives both from the crossing's own trim in build/crossings. The bias figures (at most 0.91 % drift and 0.43 %
-sink drop) and the offset bench ran at every crossing too.
+At ff, 1.62 V, 70 C the model, fitted at the crossing, trims to word 5 and
+the transistors' own search ends at word 4, because the target lies near a
+word boundary; at word 5 the two agree within 0.066 %. At the passives
+corners the model bench still fits and compares (0.078 % at both) before it
+stops for want of a committed file. The bias figures (at most 0.91 % drift
+and 0.43 % sink drop), the pixel loop's margin (at least 73.2 deg) and the
+offset bench (two samples) ran at every crossing too.

@@ -88,7 +88,7 @@ Planted faults, each a patch applied to a copy: in the stage's configuration, on
 
 Each pixel's amplifier now draws 2 uA, which the column's power row counts once. A sensor array pays it in every pixel, about 0.9 mW in a column of 256 pixels at 1.8 V, where 0.5 uA cost 0.23 mW.
 
-Every bench was also run once at the crossings outside CI, on the first drawn stage, with every row met (Design notes, section Crossings outside CI); they were not run again on the stage drawn as a column. signoff/pending is empty: every row of the specification is built and met.
+Every bench was also run once at the crossings outside CI (`make crossings` at this commit, stage extracted): every row of the specification and of the project's own was met, except the rows that compare the model with its committed parameter files, which hold the three CI corners only and so read off or give no value at a crossing (Design notes, section Crossings outside CI). signoff/pending is empty: every row of the specification is built and met.
 
 ## Use
 
