@@ -278,7 +278,11 @@ Summing node beside a clock
   0.011 mV on the schematic. The stage was redrawn as a column 39.9 um wide:
   the OTA's input pair sits below the array, sn runs on one met2 track
   between vss tracks and then on met4 alone, and no smp line runs beside it.
-  The same bench reads 0.00054 mV at tt on the new extraction.
+  The same bench reads 0.00054 mV at tt on the new extraction. Outside CI,
+  8 fixed-seed mismatch samples at tt (``signoff sim signoff/logread.toml
+  changeover --corner tt --samples 8``, this commit) read 0.00025 mV to
+  0.00059 mV, and the absolute read 0.068 mV to 0.072 mV; the CI rows run
+  without mismatch.
 
 ip beside fp
   In the first column floorplan the ip and fp tracks ran side by side under
