@@ -172,7 +172,7 @@ Characteristics
      - Limit
      - Value
      - Source
-   * - Slope after trim at 27 C
+   * - Slope after trim at 27 C, trimmed and read at the same supply
      - 97 to 103 mV/decade
      - 99.76 (ff, word 12) to 100.53 (tt, word 13); 100.10 (ss, word 15)
      - extracted stage
@@ -224,10 +224,12 @@ Characteristics
 Production trim
 ---------------
 
-The trim runs at 27 C on the tester, with trim_ctrl clocked at 1 MHz, iref at
-1 uA, vref at 0.75 V, and vth and vtl exactly 100 mV apart (vth 1.0 V and
-vtl 0.9 V in the benches). The tester's light source gives 1 nA while light
-is low and 10 nA while light is high, and must settle within one clock.
+The trim runs at 27 C on the tester, at the supply at which the column will
+be read, with trim_ctrl clocked at 1 MHz, iref at 1 uA, vref at 0.75 V, and
+vth and vtl exactly 100 mV apart (vth 1.0 V and vtl 0.9 V in the benches).
+The trimmed slope moves with the supply, so a word trimmed at one supply is
+not held within 3 % at another. The tester's light source gives 1 nA while
+light is low and 10 nA while light is high, and must settle within one clock.
 Tolerances are given in the section on tester levels below.
 
 1. Hold rst_n low for at least one clock, then release it synchronously to

@@ -39,7 +39,7 @@ Every figure is from the run `signoff run signoff/logread.toml` that `.ci/run` m
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Slope after trim, at 27 C at each process | 97 to 103 mV/dec | 100.53 (tt), 100.10 (ss), 99.76 (ff) | extracted stage | met |
+| Slope after trim, at 27 C at each process, trimmed and read at the same supply | 97 to 103 mV/dec | 100.53 (tt), 100.10 (ss), 99.76 (ff) | extracted stage | met |
 | Trimmed word, at 27 C | 1 to 30 | 13 (tt), 15 (ss), 12 (ff) | extracted stage | met |
 | Whole column trims itself at tt | 97 to 103 mV/dec | 100.53, word 13 | extracted stage | met |
 | Whole column trims at every corner | 97 to 103 mV/dec | 100.53 (tt), 100.36 (ss_cold, word 23), 100.05 (ff_hot, word 4) | extracted stage | met |
